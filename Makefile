@@ -1,0 +1,63 @@
+PYTHON ?= /usr/bin/python3
+PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+export TMPDIR := /tmp
+
+RTL := rtl/lowkeep_controller.sv
+
+.PHONY: all build controller cosim logic-test pytest test signoff retention sweeps clean
+
+all: build retention
+
+build: controller cosim
+
+controller: build/controller/lowkeep_controller.spice
+
+cosim: build/retention_host.vvp
+
+build/controller/lowkeep_controller.json: $(RTL) scripts/synth.ys
+	mkdir -p build/controller
+	sed 's#{LIB}#$(LIBERTY)#g' scripts/synth.ys > build/controller/synth.ys
+	yosys -q -l build/controller/synth.log build/controller/synth.ys
+
+build/controller/lowkeep_controller.spice: build/controller/lowkeep_controller.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@
+
+build/retention_host.vvp: $(RTL) benches/retention_host.sv
+	mkdir -p build
+	iverilog -g2012 -s retention_host -o $@ $^
+
+build/controller_tb.vvp: $(RTL) tests/controller_tb.sv
+	mkdir -p build
+	iverilog -g2012 -s controller_tb -o $@ $^
+
+build/host_tb.vvp: $(RTL) benches/retention_host.sv tests/host_tb.sv
+	mkdir -p build
+	iverilog -g2012 -s host_tb -o $@ $^
+
+# controller sequences and the retention host's error count
+logic-test: build/controller_tb.vvp build/host_tb.vvp
+	vvp -n build/controller_tb.vvp
+	vvp -n build/host_tb.vvp +first=0 +second=0
+	vvp -n build/host_tb.vvp +first=3 +second=0
+	vvp -n build/host_tb.vvp +first=0 +second=5
+	vvp -n build/host_tb.vvp +first=2 +second=7
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole circuit at the typical corner
+retention: build
+	signoff sim signoff/lowkeep.toml retention --corner tt
+
+signoff: build
+	signoff run signoff/lowkeep.toml -j $(JOBS)
+
+test: build logic-test pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

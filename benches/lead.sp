@@ -1,0 +1,145 @@
+Lowkeep lead: majority canary trip against the worst array cell's retention voltage
+.param vdd=1.8
+.param knob=2
+.param rq=1e15 rqb=1e15
+.include ../cells/retention_dac.spice
+.include ../cells/sram_array.spice
+.include ../cells/canary_bank.spice
+.include forcing_array.inc
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* rail stepped in dc through the header's on resistance
+vrail rail_source 0 dc 0.65
+rrail rail_source vrail 1
+vforce_q force_q 0 dc 0
+vforce_qb force_qb 0 dc 0
+
+* code pins low, knob pins from the knob setting
+rcode0 code0 vss 1k
+rcode1 code1 vss 1k
+rcode2 code2 vss 1k
+rcode3 code3 vss 1k
+rcode4 code4 vss 1k
+vknob0 knob0_source 0 {vdd*(floor(knob/1) - 2*floor(knob/2))}
+rknob0 knob0_source knob0 1k
+vknob1 knob1_source 0 {vdd*(floor(knob/2) - 2*floor(knob/4))}
+rknob1 knob1_source knob1 1k
+vknob2 knob2_source 0 {vdd*(floor(knob/4) - 2*floor(knob/8))}
+rknob2 knob2_source knob2 1k
+xdac vdd vss code0 code1 code2 code3 code4 knob0 knob1 knob2 vref vknob retention_dac
+cref vref vss 200f $ regulator input pair
+
+* array held in retention: active low, every access pin low
+xarray vdd vss vrail active pre_n we sae
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ csel0 csel1 csel2 csel3 csel4 csel5 csel6 csel7 csel8 csel9 csel10 csel11 csel12 csel13 csel14 csel15
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout sram_array
+rtie_active active vss 1k
+rtie_pre_n pre_n vss 1k
+rtie_we we vss 1k
+rtie_sae sae vss 1k
+rtie_wl0 wl0 vss 1k
+rtie_wl1 wl1 vss 1k
+rtie_wl2 wl2 vss 1k
+rtie_wl3 wl3 vss 1k
+rtie_wl4 wl4 vss 1k
+rtie_wl5 wl5 vss 1k
+rtie_wl6 wl6 vss 1k
+rtie_wl7 wl7 vss 1k
+rtie_wl8 wl8 vss 1k
+rtie_wl9 wl9 vss 1k
+rtie_wl10 wl10 vss 1k
+rtie_wl11 wl11 vss 1k
+rtie_wl12 wl12 vss 1k
+rtie_wl13 wl13 vss 1k
+rtie_wl14 wl14 vss 1k
+rtie_wl15 wl15 vss 1k
+rtie_csel0 csel0 vss 1k
+rtie_csel1 csel1 vss 1k
+rtie_csel2 csel2 vss 1k
+rtie_csel3 csel3 vss 1k
+rtie_csel4 csel4 vss 1k
+rtie_csel5 csel5 vss 1k
+rtie_csel6 csel6 vss 1k
+rtie_csel7 csel7 vss 1k
+rtie_csel8 csel8 vss 1k
+rtie_csel9 csel9 vss 1k
+rtie_csel10 csel10 vss 1k
+rtie_csel11 csel11 vss 1k
+rtie_csel12 csel12 vss 1k
+rtie_csel13 csel13 vss 1k
+rtie_csel14 csel14 vss 1k
+rtie_csel15 csel15 vss 1k
+rtie_din0 din0 vss 1k
+rtie_din1 din1 vss 1k
+rtie_din2 din2 vss 1k
+rtie_din3 din3 vss 1k
+rtie_din4 din4 vss 1k
+rtie_din5 din5 vss 1k
+rtie_din6 din6 vss 1k
+rtie_din7 din7 vss 1k
+rtie_din8 din8 vss 1k
+rtie_din9 din9 vss 1k
+rtie_din10 din10 vss 1k
+rtie_din11 din11 vss 1k
+rtie_din12 din12 vss 1k
+rtie_din13 din13 vss 1k
+rtie_din14 din14 vss 1k
+rtie_din15 din15 vss 1k
+cdout dout vss 5f
+
+* canaries, written to q = 1 before the sweep
+xcanary vdd vss vrail vknob crst q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 canary_bank
+rcrst crst vss 1k
+.nodeset v(q0)=0.65 v(qb0)=0 v(q1)=0.65 v(qb1)=0 v(q2)=0.65 v(qb2)=0 v(q3)=0.65 v(qb3)=0 v(q4)=0.65 v(qb4)=0 v(q5)=0.65 v(qb5)=0 v(q6)=0.65 v(qb6)=0 v(q7)=0.65 v(qb7)=0
+
+.control
+option klu gmin=1e-18 abstol=1e-18 itl1=1000 itl2=1000
+.include forcing_array_write.inc
+set wr_singlescale
+set wr_vecnames
+
+* canary trips, array cells held by their q nodes at 0 V so that none sits on its metastable point
+.include forcing_array_switch_q.inc
+dc vrail 0.65 0.1 -0.005
+let nflip = (v(qb0) gt v(q0)) + (v(qb1) gt v(q1)) + (v(qb2) gt v(q2)) + (v(qb3) gt v(q3)) + (v(qb4) gt v(q4)) + (v(qb5) gt v(q5)) + (v(qb6) gt v(q6)) + (v(qb7) gt v(q7))
+let nflip_top = nflip[0]
+if nflip_top > 0
+  echo "error: canaries flipped at the top of the trip sweep"
+end
+meas dc trip_rail when nflip=4.5 cross=1
+meas dc trip0 when v(q0)=v(qb0) cross=1
+meas dc trip1 when v(q1)=v(qb1) cross=1
+meas dc trip2 when v(q2)=v(qb2) cross=1
+meas dc trip3 when v(q3)=v(qb3) cross=1
+meas dc trip4 when v(q4)=v(qb4) cross=1
+meas dc trip5 when v(q5)=v(qb5) cross=1
+meas dc trip6 when v(q6)=v(qb6) cross=1
+meas dc trip7 when v(q7)=v(qb7) cross=1
+let supply = v(vdd)[0]
+let step = supply/120
+let hold_rail = trip_rail + step
+let trip_mv = 1000*trip_rail
+let step_mv = 1000*step
+set hold_rail = "$&hold_rail"
+echo "trip_mv = $&trip_mv"
+echo "step_mv = $&step_mv"
+echo "$&trip_rail $&step" > trip.txt
+
+* storage-node sweeps of every cell at each rail and at the trip plus one step
+foreach rail 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 $hold_rail
+  alter vrail dc = $rail
+  let increment = $rail/40
+.include forcing_array_switch_q.inc
+  dc vforce_q 0 $rail $&increment
+  wrdata vtc_q_$rail.txt $recorded_qb
+.include forcing_array_switch_qb.inc
+  dc vforce_qb 0 $rail $&increment
+  wrdata vtc_qb_$rail.txt $recorded_q
+end
+echo "$hold_rail" > hold_rail.txt
+.endc
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+through it and reported only faults they could show, each with its failing case. A second reading of the
+plan and the specification added the cases S1 to S3, which were taken with the first cut. The table gives
+each case, its severity, the fix or the reason for none, and the test or run that covers it. Where a
+covering test is not built yet, the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Entry from full supply with the header on leaves the follower's gate at 0 V. When the header opens,
+       the bleed drops the rail faster than the OTA slews the gate, and the rail spends about 0.3 ms near
+       0.1 V, so data are lost.
+     - Serious
+     - The follower's gate is held at or near its working point whenever the rail reaches its target.
+     - Entry case of the startup bench at every corner (entry_dip_mv). The retention bench prints the first
+       count after entry, which must be below five.
+   * - R2
+     - Start-up from a zero rail at ss and 0 C, code 31, settles in 1.06 to 1.12 ms because a
+       weak-inversion pair slews at only 4π·n·vT·GBW.
+     - Serious
+     - Start-up does not wait for the OTA's slew. GBW is set by the phase margin alone.
+     - startup bench at ss and 0 C, codes 31 and 0; stability bench at the same bias.
+   * - R3
+     - The back-off of two codes guarantees only one step above the majority trip (13.5 mV at 1.62 V), so
+       a 35 mV lead leaves less than the 50 to 60 mV that a 20 mV hold margin needs.
+     - Serious
+     - Lead budget of 50 mV at the weakest corner. MARGIN stays 2.
+     - The lead bench prints the hold margin of all 256 cells at the trip plus one step. The retention
+       bench prints the settled rail against the trip and the worst DRV.
+   * - R4
+     - With a long PMOS the leakage into QB comes from the BLB access device, so a footer balanced
+       against PMOS leakage would not track process skew, and the raise falls with temperature.
+     - Serious
+     - Long PMOS, footer and load both nfet_01v8, knob taps low in the string, footer ratio and knob
+       chosen for the lead at ss and 0 C and the rail at 70 C.
+     - Canary bench at ss 0 C and at both skewed corners (access, PMOS and footer currents, raise); lead
+       bench with one knob at every corner.
+   * - R5
+     - At ss and 0 C a canary one step below its trip needs milliseconds to seconds to flip, and its
+       raise needs as long to build after CRST. A 1 ms dwell runs the search past the trip.
+     - Serious
+     - CLK is a 1.024 kHz tick, DWELL sets 2^DWELL ticks, and DWELL follows from measured flip and
+       build-up times. The whole-circuit controller runs on a digital clock.
+     - Canary bench at ss 0 C and tt (flip time at half and one step below the trip, raise build-up).
+       Retention bench at ss: settled code within one step of the DC trip plus MARGIN.
+   * - R6
+     - A first count of five or more is taken as a trip, so a START below the trip settles below the
+       worst cells with READY high over lost data.
+     - Serious
+     - A trip is accepted only after a count below five in the same search; otherwise the search restarts
+       from code 31 with the header on and fresh canaries. Hold mode counts once after the entry dwell.
+     - Controller testbench: START three and four codes below the trip in both modes, and all eight FLIP
+       high at the first count.
+   * - R7
+     - The monitor compared every count with the count at the trip, so one extra flip stepped CODE up at
+       every tick, to code 31 within 17 ms.
+     - Serious
+     - The reference becomes the present count after each step. Three steps, or all eight flipped, start
+       a new search.
+     - Controller testbench: one extra flip raises CODE by exactly one, which then holds for 50 ticks;
+       hold mode with two canaries above START.
+   * - R8
+     - CRST raised the canary wordline with both bitlines at the rail, which is a read, so a flipped
+       canary stayed flipped.
+     - Serious
+     - CRST drives each canary's BL to VDD and BLB to VSS. Otherwise the canary bitlines stay precharged
+       to the rail.
+     - Canary bench: all eight start at Q = 0, CRST at ss 0 C, all eight read unflipped through the
+       latches.
+   * - R9
+     - At L = 0.5 um the NMOS DIBL is so small that an off cell at 0.45 V draws about 85% of its 1.8 V
+       current, so the leakage row fails by far.
+     - Serious
+     - The NMOS length comes from a leakage-ratio sweep at ff and 70 C. The PMOS stays long.
+     - cell_leakage bench at three NMOS lengths at ff and 70 C, then the leakage bench.
+   * - R10
+     - The whole-circuit run at a 32.768 kHz clock with single-strobe reads takes 22 to 27 minutes, close
+       to the run limit, and eleven runs did not fit the CI budget.
+     - Serious
+     - A 1.024 kHz tick with a digital clock, one precharge and wordline pulse per row, and each bench's
+       time limit set from a measured pilot run.
+     - Pilot run of the retention bench at tt, recorded in doc/cpu_budget.rst.
+   * - R11
+     - ngspice's default gmin puts 0.45 pA across every junction at 0.45 V, more than the devices' own
+       leakage at ss and 0 C, so leakage, DRV and flip time would be the simulator's.
+     - Serious
+     - Every bench that measures leakage, DRV or flip time lowers gmin and abstol.
+     - Each such bench run at two gmin values at ss 0 C and at ff 70 C, with figures that agree.
+   * - S1
+     - All eight canaries can flip within the final step of a search. Read literally, the monitor then
+       either restarts the search at every tick or, comparing only higher counts, is blind to any later
+       drift of the supply.
+     - Serious
+     - After the back-off the controller rewrites the canaries with the header on, returns to the settled
+       code and waits the entry dwell. The reference count is taken only then, and READY rises after it.
+     - Controller testbench: all eight canaries trip in one step, then the code holds for 50 ticks.
+   * - S2
+     - Hold mode with a code from an earlier supply voltage sits below the worst DRV through the entry
+       dwell. The fallback search then raises READY normally, so nothing tells the user that the packet is
+       corrupt.
+     - Serious
+     - A sticky SUSPECT output is set by a first count of five or more (search or hold mode) and by all
+       eight canaries flipping while settled. It clears at the next entry. START may be reused only at an
+       unchanged supply and temperature.
+     - Controller testbench: START below the trip in both modes sets SUSPECT; a clean search and a clean
+       hold entry leave it low.
+   * - S3
+     - A replica follower regulated by the same OTA does not speed up power-up, and its hand-over to the
+       rail comes only after the entry dwell, so the rail cannot settle within 5 mV in 1 ms from zero at ss
+       with 460 pF.
+     - Serious
+     - See the regulator's reference page for the start-up scheme that was built.
+     - startup bench at every corner, codes 31 and 0.

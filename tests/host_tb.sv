@@ -1,0 +1,86 @@
+`timescale 1us / 1ns
+
+// The retention host's error count against a behavioural array with bits flipped on purpose.
+module host_tb;
+
+  logic rst_n = 1'b0;
+  logic [7:0] flip;
+  logic dout = 1'b0;
+  logic clk, crst, sclk, sleep, active, pre_n, we, sae, ret, ready, suspect, done;
+  logic [4:0] code;
+  logic [15:0] wl, csel, din;
+  logic [1:0] settled;
+  logic [3:0] first_count;
+  logic [9:0] errors;
+
+  retention_host host (
+      .rst_n, .settle(5'd13), .margin(3'd2), .dwell(4'd0), .flip, .dout,
+      .clk, .code, .crst, .sclk, .sleep, .active, .pre_n, .we, .sae, .wl, .csel, .din,
+      .ret, .ready, .suspect, .done, .settled, .first_count, .errors
+  );
+
+  // canaries trip below code 11, the array flips the bits listed in upset during each retention
+  logic [7:0] flipped = '0;
+  logic [7:0] latched = '0;
+  always @(posedge clk)
+    for (int i = 0; i < 8; i++)
+      if (crst) flipped[i] <= 1'b0;
+      else if (sleep && code < 11 + (i < 5)) flipped[i] <= 1'b1;
+  always @(posedge sclk) latched <= flipped;
+  assign flip = latched;
+
+  logic [15:0] memory[16];
+  logic [15:0] upset[2][16];
+  int period = 0;
+  int row_open = 0;
+
+  always @(posedge ret) period <= period + 1;
+  always @(negedge ret)
+    for (int row = 0; row < 16; row++) memory[row] = memory[row] ^ upset[period-1][row];
+  always @(posedge we or posedge wl[0] or posedge wl[1] or posedge wl[2] or posedge wl[3] or posedge wl[4] or
+           posedge wl[5] or posedge wl[6] or posedge wl[7] or posedge wl[8] or posedge wl[9] or posedge wl[10] or
+           posedge wl[11] or posedge wl[12] or posedge wl[13] or posedge wl[14] or posedge wl[15])
+    for (int row = 0; row < 16; row++)
+      if (wl[row]) begin
+        row_open = row;
+        if (we) memory[row] = din;
+      end
+  always @(posedge sae)
+    for (int column = 0; column < 16; column++)
+      if (csel[column]) dout = memory[row_open][column];
+
+  int failures = 0;
+
+  task automatic run(input int first, input int second, input string what);
+    int expected = first + second;
+    for (int p = 0; p < 2; p++)
+      for (int row = 0; row < 16; row++) upset[p][row] = '0;
+    for (int n = 0; n < first; n++) upset[0][(5 * n) % 16][(3 * n + 1) % 16] = 1'b1;
+    for (int n = 0; n < second; n++) upset[1][(7 * n + 2) % 16][(11 * n) % 16] = 1'b1;
+    period = 0;
+    rst_n = 1'b0;
+    #2000 rst_n = 1'b1;
+    wait (done);
+    if (errors != expected || settled != 2) begin
+      failures++;
+      $display("FAIL %s: errors %0d, expected %0d, settled %0d", what, errors, expected, settled);
+    end
+  endtask
+
+  initial begin
+    int first, second;
+    first = 0;
+    second = 0;
+    void'($value$plusargs("first=%d", first));
+    void'($value$plusargs("second=%d", second));
+    run(first, second, $sformatf("%0d and %0d bits upset", first, second));
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "host testbench failed");
+    $finish;
+  end
+
+  initial begin
+    #3e6 $fatal(1, "host testbench timed out");
+  end
+
+endmodule
