@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 RTL := rtl/lowkeep_controller.sv
 
-.PHONY: all build controller cosim logic-test pytest test signoff retention sweeps clean
+.PHONY: all build controller cosim forcing logic-test pytest test signoff retention sweeps clean
 
 all: build retention
 
@@ -36,6 +36,12 @@ build/controller_tb.vvp: $(RTL) tests/controller_tb.sv
 build/host_tb.vvp: $(RTL) benches/retention_host.sv tests/host_tb.sv
 	mkdir -p build
 	iverilog -g2012 -s host_tb -o $@ $^
+
+# generated forcing networks of the hold-margin sweeps, committed with their generator
+forcing:
+	$(PYTHON) benches/forcing.py xtop.xarray benches/forcing_top.inc benches/forcing_top_write.inc
+	$(PYTHON) benches/forcing.py xarray benches/forcing_lead.inc benches/forcing_lead_write.inc \
+	    --switch benches/forcing_lead_switch --canaries 8
 
 # controller sequences and the retention host's error count
 logic-test: build/controller_tb.vvp build/host_tb.vvp

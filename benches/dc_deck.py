@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Derive a DC deck from a co-simulated whole-circuit deck.
 
-usage: dc_deck.py DECK CONTROL OUT [NAME=VALUE ...] [tie:NODE=EXPRESSION ...] [off:INSTANCE=NODE,NODE ...]
+usage: dc_deck.py DECK CONTROL OUT [NAME=VALUE ...] [tie:NODE=EXPRESSION ...] [off:INSTANCE=NODE ...]
 
 ngspice runs a d_cosim instance in one analysis only, so the DC sweeps of a whole-circuit bench run in a second
 ngspice on this derived deck. It keeps every line of DECK in its place (models, mismatch seed, cells and devices
@@ -9,9 +9,9 @@ alike, so that the mismatch draws are the same) except that:
 - each dac_bridge instance becomes 0 V sources on its outputs, so that every pin it drove is held low, or at
   EXPRESSION for a node named in tie:NODE=EXPRESSION,
 - the other XSPICE instances (d_cosim, adc_bridge) are left out,
-- each NODE of an instance named in off:INSTANCE=NODE,NODE is tied to 0 V in that instance alone, which switches a
-  block off (for example a regulator whose high-gain loops need gmin stepping at every DC point) while its devices
-  stay in the deck,
+- each NODE of an instance named in off:INSTANCE=NODE (repeated, or NODE,NODE) is tied to 0 V in that instance
+  alone, which switches a block off (for example a regulator whose high-gain loops need gmin stepping at every DC
+  point) while its devices stay in the deck,
 - the deck's control block and .end are replaced by CONTROL, in which {NAME} is replaced by VALUE and each line
   .include FILE is replaced by that file, named relative to CONTROL.
 """
@@ -31,8 +31,6 @@ def derive(deck, control, values, ties=None, offs=None):
     offs = {name.lower(): [node.lower() for node in nodes] for name, nodes in (offs or {}).items()}
     joined = re.sub(r"\n\+", " ", deck)
     drivers = bridges(joined)
-    if not drivers:
-        raise ValueError("the deck has no dac_bridge model")
     lines, inside, found = [], False, 0
     for line in joined.split("\n"):
         word = line.split()[0].lower() if line.split() else ""
@@ -48,9 +46,9 @@ def derive(deck, control, values, ties=None, offs=None):
             words = line.split()
             if not all(node in (item.lower() for item in words[1:-1]) for node in nodes):
                 raise ValueError(f"{word} has no node {', '.join(nodes)}")
-            lines.append(" ".join(f"{item}_off" if item.lower() in nodes and 0 < index < len(words) - 1 else item
+            lines.append(" ".join(f"{item}_{word}_off" if item.lower() in nodes and 0 < index < len(words) - 1 else item
                                   for index, item in enumerate(words)))
-            lines += [f"v{word}_{node}_off {node}_off 0 0" for node in nodes]
+            lines += [f"v{word}_{node}_off {node}_{word}_off 0 0" for node in nodes]
             continue
         if word.startswith("a"):
             match = re.fullmatch(r"(\S+)\s*\[([^\]]*)\]\s*\[([^\]]*)\]\s*(\S+)\s*", line)
@@ -61,7 +59,7 @@ def derive(deck, control, values, ties=None, offs=None):
                 found += 1
             continue
         lines.append(line)
-    if not found:
+    if drivers and not found:
         raise ValueError("no dac_bridge instance was found")
     if ties:
         raise ValueError(f"no dac_bridge drives {', '.join(sorted(ties))}")
@@ -91,7 +89,10 @@ def main(arguments):
     pairs = [word.split("=", 1) for word in arguments[3:]]
     values = {name: value for name, value in pairs if not name.startswith(("tie:", "off:"))}
     ties = {name[4:]: value for name, value in pairs if name.startswith("tie:")}
-    offs = {name[4:]: value.split(",") for name, value in pairs if name.startswith("off:")}
+    offs = {}
+    for name, value in pairs:
+        if name.startswith("off:"):
+            offs.setdefault(name[4:], []).extend(value.split(","))
     try:
         text = derive(open(deck).read(), read_control(control), values, ties, offs)
     except (OSError, ValueError) as error:

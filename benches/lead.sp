@@ -5,13 +5,13 @@ Lowkeep lead: majority canary trip against the worst array cell's retention volt
 .include ../cells/retention_dac.spice
 .include ../cells/sram_array.spice
 .include ../cells/canary_bank.spice
-.include forcing_array.inc
+.include forcing_lead.inc
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * rail stepped in dc through the header's on resistance
-vrail rail_source 0 dc 0.65
+vrail rail_source 0 dc 0.6
 rrail rail_source vrail 1
 vforce_q force_q 0 dc 0
 vforce_qb force_qb 0 dc 0
@@ -91,55 +91,35 @@ rtie_din14 din14 vss 1k
 rtie_din15 din15 vss 1k
 cdout dout vss 5f
 
-* canaries, written to q = 1 before the sweep
-xcanary vdd vss vrail vknob crst q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 canary_bank
+* canaries in retention, crst low
+xcanary vdd vss vrail vknob crst canary0.q canary1.q canary2.q canary3.q canary4.q canary5.q canary6.q canary7.q canary0.qb canary1.qb canary2.qb canary3.qb canary4.qb canary5.qb canary6.qb canary7.qb canary_bank
 rcrst crst vss 1k
-.nodeset v(q0)=0.65 v(qb0)=0 v(q1)=0.65 v(qb1)=0 v(q2)=0.65 v(qb2)=0 v(q3)=0.65 v(qb3)=0 v(q4)=0.65 v(qb4)=0 v(q5)=0.65 v(qb5)=0 v(q6)=0.65 v(qb6)=0 v(q7)=0.65 v(qb7)=0
 
 .control
 option klu gmin=1e-18 abstol=1e-18 itl1=1000 itl2=1000
-.include forcing_array_write.inc
 set wr_singlescale
 set wr_vecnames
+.include forcing_lead_write.inc
 
-* canary trips, array cells held by their q nodes at 0 V so that none sits on its metastable point
-.include forcing_array_switch_q.inc
-dc vrail 0.65 0.1 -0.005
-let nflip = (v(qb0) gt v(q0)) + (v(qb1) gt v(q1)) + (v(qb2) gt v(q2)) + (v(qb3) gt v(q3)) + (v(qb4) gt v(q4)) + (v(qb5) gt v(q5)) + (v(qb6) gt v(q6)) + (v(qb7) gt v(q7))
-let nflip_top = nflip[0]
-if nflip_top > 0
-  echo "error: canaries flipped at the top of the trip sweep"
+* storage-node sweeps of every cell and canary at each rail, forced a quarter of the rail beyond both ends so
+* that the two curves of a canary whose q = 1 state has gone still cross the diagonal
+foreach rail 0.10 0.15 0.20 0.30 0.45 0.60
+  alter vrail dc = $rail
+  let low = -0.25*$rail
+  let high = 1.25*$rail
+  let increment = $rail/16
+  set low = "$&low"
+  set high = "$&high"
+  set increment = "$&increment"
+.include forcing_lead_switch_q.inc
+  dc vforce_q $low $high $increment
+  wrdata vtc_q_$rail $recorded_qb
+.include forcing_lead_switch_qb.inc
+  dc vforce_qb $low $high $increment
+  wrdata vtc_qb_$rail $recorded_q
 end
-meas dc trip_rail when nflip=4.5 cross=1
-meas dc trip0 when v(q0)=v(qb0) cross=1
-meas dc trip1 when v(q1)=v(qb1) cross=1
-meas dc trip2 when v(q2)=v(qb2) cross=1
-meas dc trip3 when v(q3)=v(qb3) cross=1
-meas dc trip4 when v(q4)=v(qb4) cross=1
-meas dc trip5 when v(q5)=v(qb5) cross=1
-meas dc trip6 when v(q6)=v(qb6) cross=1
-meas dc trip7 when v(q7)=v(qb7) cross=1
 let supply = v(vdd)[0]
 let step = supply/120
-let hold_rail = trip_rail + step
-let trip_mv = 1000*trip_rail
-let step_mv = 1000*step
-set hold_rail = "$&hold_rail"
-echo "trip_mv = $&trip_mv"
-echo "step_mv = $&step_mv"
-echo "$&trip_rail $&step" > trip.txt
-
-* storage-node sweeps of every cell at each rail and at the trip plus one step
-foreach rail 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 $hold_rail
-  alter vrail dc = $rail
-  let increment = $rail/40
-.include forcing_array_switch_q.inc
-  dc vforce_q 0 $rail $&increment
-  wrdata vtc_q_$rail.txt $recorded_qb
-.include forcing_array_switch_qb.inc
-  dc vforce_qb 0 $rail $&increment
-  wrdata vtc_qb_$rail.txt $recorded_q
-end
-echo "$hold_rail" > hold_rail.txt
+echo "$&step" > step.txt
 .endc
 .end

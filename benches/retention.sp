@@ -1,6 +1,6 @@
 Lowkeep retention: whole circuit from power-up through search, hold mode and wake
 .param vdd=1.8
-.param knob=2 margin=2 dwell=8
+.param knob=2 margin=2 dwell=7
 .param rrail=1e-3 rq=1e15 rqb=1e15
 .include ../cells/lowkeep.spice
 .include forcing_top.inc
@@ -44,6 +44,10 @@ vsettle4 settle4 0 dc 0
 vreset rst_n 0 pwl(0 0 2m 0 2.001m {vdd})
 
 * controller and host, co-simulated on the 1.024 kHz tick
+* the start of each tick edge is an analog breakpoint too, because every co-simulated output changes on one,
+* and the slow edges keep the solver from restarting at a tiny step after each of them
+vtick tick 0 pulse(0 1 488.28125u 100u 100u 388.28125u 976.5625u)
+rtick tick 0 1meg
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/retention_host.vvp"]
 .model to_logic adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 .model to_wire dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -143,7 +147,9 @@ aobserve [d_clk d_ret d_ready d_suspect d_done d_settled0 d_settled1 d_first0 d_
 option klu gmin=1e-18 abstol=1e-18 itl1=1000 itl2=1000
 
 * majority canary trip in dc, in a second ngspice because d_cosim runs one analysis only
-shell bash $ROOT/benches/retention_trip.sh
+* the regulator and the latches are switched off and every array row is held in a write, because each of them
+* would otherwise make every DC step take gmin stepping
+shell bash $ROOT/benches/trip_search.sh trip.ctl prefix=xtop. off:xregulator=vdd off:xregulator=vrail off:xsense=vdd tie:c_active={vdd} tie:h_pre_n={vdd} tie:h_we={vdd} tie:h_wl0={vdd} tie:h_wl1={vdd} tie:h_wl2={vdd} tie:h_wl3={vdd} tie:h_wl4={vdd} tie:h_wl5={vdd} tie:h_wl6={vdd} tie:h_wl7={vdd} tie:h_wl8={vdd} tie:h_wl9={vdd} tie:h_wl10={vdd} tie:h_wl11={vdd} tie:h_wl12={vdd} tie:h_wl13={vdd} tie:h_wl14={vdd} tie:h_wl15={vdd} tie:h_din0={vdd} tie:h_din2={vdd} tie:h_din4={vdd} tie:h_din6={vdd} tie:h_din8={vdd} tie:h_din10={vdd} tie:h_din12={vdd} tie:h_din14={vdd}
 load trip.raw
 let trip_rail = trip_result[0]
 let supply = trip_result[1]
@@ -186,7 +192,7 @@ set settle_code = "$&settle_code"
 * search from settle + 4, hold mode at the settled code, read back after each
 alter rrail_force = 1e12
 alter vsupply dc = 0
-tran 100u 160m
+tran 1m 3.2 0 2m
 let supply = $supply
 let last = length(time) - 1
 let done = v(o_done)[last] gt supply/2
@@ -198,7 +204,7 @@ let settled = settled_count eq 2
 * rail over the first hold, from one tick after READY
 meas tran t_ready when v(o_ready)=0.9 rise=1
 let t_from = t_ready + 1m
-let t_to = t_ready + 10m
+let t_to = t_ready + 6m
 meas tran rail avg v(vrail) from=$&t_from to=$&t_to
 meas tran code_bit0 find v(code0) at=$&t_from
 meas tran code_bit1 find v(code1) at=$&t_from

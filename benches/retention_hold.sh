@@ -6,7 +6,7 @@ root=$(pwd)
 cd "$SIGNOFF_DIR"
 rail=$(cat rail.txt)
 /usr/bin/python3 "$root/benches/dc_deck.py" run.sp "$root/benches/retention_hold.ctl" hold.sp "rail=$rail" \
-    "off:xregulator=vdd,vrail" "off:xsense=vdd"
+    "off:xregulator=vdd" "off:xregulator=vrail" "off:xsense=vdd"
 ngspice -b hold.sp > hold.log 2>&1
 if grep -qi "^error" hold.log; then
   grep -i "^error" hold.log | sed 's/^/hold sweep: /' >&2

@@ -1,8 +1,10 @@
-`timescale 1us / 1ns
+`timescale 1us / 1ps
 
 // Co-simulated part of the retention testbench: the 1.024 kHz tick, the controller's RTL, and a host that
 // writes the array at full supply, requests retention, wakes the array and reads it back.
 // d_cosim maps ports in declaration order, vectors MSB first.
+// Every output changes on a tick edge, which the deck also makes an analog breakpoint: an output between
+// breakpoints is found only after the analog step has passed it, and the co-simulator cannot step back.
 module retention_host (
     input  logic        rst_n,
     input  logic [4:0]  settle,
@@ -32,8 +34,7 @@ module retention_host (
 );
 
   parameter real HALF_TICK = 488.28125;
-  parameter real STEP = 0.02;
-  parameter int HOLD_TICKS = 16;
+  parameter int HOLD_TICKS = 8;
 
   logic mode;
   logic [4:0] start;
@@ -56,31 +57,41 @@ module retention_host (
     end
   end
 
-  task automatic write_row(input int row, input logic [15:0] data);
-    din = data;
-    #(STEP) we = 1'b1;
-    wl[row] = 1'b1;
-    #(5 * STEP) wl[row] = 1'b0;
-    #(STEP) we = 1'b0;
-    #(STEP);
+  task automatic edges(input int count);
+    repeat (count) @(clk);
   endtask
 
+  task automatic write_row(input int row, input logic [15:0] data);
+    din = data;
+    edges(1);
+    we = 1'b1;
+    wl[row] = 1'b1;
+    edges(1);
+    wl[row] = 1'b0;
+    edges(1);
+    we = 1'b0;
+    edges(1);
+  endtask
+
+  // one precharge and one wordline pulse a row, one column a strobe
   task automatic read_row(input int row, input logic [15:0] expected);
     pre_n = 1'b0;
-    #(5 * STEP) pre_n = 1'b1;
-    #(STEP) wl[row] = 1'b1;
-    #(5 * STEP);
+    edges(1);
+    pre_n = 1'b1;
+    edges(1);
+    wl[row] = 1'b1;
+    csel[0] = 1'b1;
+    edges(1);
     for (int column = 0; column < 16; column++) begin
-      csel[column] = 1'b1;
-      #(STEP) sae = 1'b1;
-      #(2 * STEP);
+      sae = 1'b1;
+      edges(1);
       if (dout !== expected[column]) errors = errors + 10'd1;
       sae = 1'b0;
       csel[column] = 1'b0;
-      #(STEP);
+      if (column < 15) csel[column+1] = 1'b1;
+      else wl[row] = 1'b0;
+      edges(1);
     end
-    wl[row] = 1'b0;
-    #(STEP);
   endtask
 
   function automatic logic [15:0] pattern(input int row, input logic inverse);
@@ -96,7 +107,7 @@ module retention_host (
     repeat (HOLD_TICKS) @(posedge clk);
     ret = 1'b0;
     wait (active);
-    #(10 * STEP);
+    edges(2);
   endtask
 
   initial begin
@@ -117,7 +128,7 @@ module retention_host (
 
     wait (rst_n);
     wait (active);
-    #(10 * STEP);
+    edges(2);
 
     // checkerboard, search from four codes above the settle point
     for (int row = 0; row < 16; row++) write_row(row, pattern(row, 1'b0));

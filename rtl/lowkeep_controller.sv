@@ -1,4 +1,4 @@
-`timescale 1us / 1ns
+`timescale 1us / 1ps
 
 module lowkeep_controller (
     input  logic       clk,

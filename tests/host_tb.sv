@@ -1,4 +1,4 @@
-`timescale 1us / 1ns
+`timescale 1us / 1ps
 
 // The retention host's error count against a behavioural array with bits flipped on purpose.
 module host_tb;

@@ -1,7 +1,7 @@
 .control
 option klu gmin=1e-18 abstol=1e-18 itl1=1000 itl2=1000
 dc vrail_force 0.65 0.2 -0.005
-let nflip = (v(xtop.qb0) gt v(xtop.q0)) + (v(xtop.qb1) gt v(xtop.q1)) + (v(xtop.qb2) gt v(xtop.q2)) + (v(xtop.qb3) gt v(xtop.q3)) + (v(xtop.qb4) gt v(xtop.q4)) + (v(xtop.qb5) gt v(xtop.q5)) + (v(xtop.qb6) gt v(xtop.q6)) + (v(xtop.qb7) gt v(xtop.q7))
+let nflip = (v({prefix}qb0) gt v({prefix}q0)) + (v({prefix}qb1) gt v({prefix}q1)) + (v({prefix}qb2) gt v({prefix}q2)) + (v({prefix}qb3) gt v({prefix}q3)) + (v({prefix}qb4) gt v({prefix}q4)) + (v({prefix}qb5) gt v({prefix}q5)) + (v({prefix}qb6) gt v({prefix}q6)) + (v({prefix}qb7) gt v({prefix}q7))
 let nflip_top = nflip[0]
 print nflip_top
 if nflip_top > 0
