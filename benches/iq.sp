@@ -85,11 +85,24 @@ let t_to = t_ready + 18m
 meas tran i_supply avg i(vsupply) from=$&t_from to=$&t_to
 meas tran i_buffer avg i(vbuffer_meter) from=$&t_from to=$&t_to
 meas tran rail avg v(vrail) from=$&t_from to=$&t_to
+meas tran reference avg v(vref) from=$&t_from to=$&t_to
+meas tran header avg v(sleep) from=$&t_from to=$&t_to
+meas tran ready_low min v(ready) from=$&t_from to=$&t_to
+meas tran suspect_high max v(suspect) from=$&t_from to=$&t_to
 let current_ua = -1e6*i_supply - 1e6*i_buffer
 let buffer_ua = 1e6*i_buffer
 let rail_mv = 1000*rail
+let vref_mv = 1000*reference
 echo "rail_mv = $&rail_mv"
+echo "vref_mv = $&vref_mv"
 echo "buffer_ua = $&buffer_ua"
-echo "current_ua = $&current_ua"
+echo "ready_low_v = $&ready_low"
+echo "suspect_high_v = $&suspect_high"
+* the current counts only while READY stays high and SUSPECT low over the whole window
+if (ready_low gt 0.9) and (suspect_high lt 0.9)
+  echo "current_ua = $&current_ua"
+else
+  echo "the controller did not stay settled over the window, so no current is given"
+end
 .endc
 .end

@@ -6,7 +6,8 @@ usage: lead.py RUN_FOLDER
 The folder holds step.txt (one DAC step in volts) and a pair vtc_q_RAIL, vtc_qb_RAIL for every rail of the
 storage-node sweeps, in butterfly.py's format, covering every array cell and the canaries canary0 to canary7.
 A canary trips at the rail where the hold margin of its q = 1 state crosses zero, and a cell's state is lost where
-its margin crosses zero, both interpolated between the two rails that bracket the crossing. The majority trip is
+its margin crosses zero, both interpolated between the two rails that bracket the crossing. A canary with no q = 1
+state at the highest rail counts as tripped above every rail; a cell with no margin there is an error. The majority trip is
 the fifth highest canary trip. lead_mv is that trip less the highest retention voltage of any cell in either state,
 and hold_margin_mv the smallest margin of any cell at the trip plus one step, interpolated between rails.
 """
@@ -53,10 +54,13 @@ def triples(folder):
     return sorted(found)
 
 
-def crossing(rails, margins, what):
-    """The rail at which a margin falls through zero, -inf below the sweep; an error above it."""
+def crossing(rails, margins, what, above=None):
+    """The rail at which a margin falls through zero, -inf below the sweep. Above the sweep it is `above`, or an
+    error where that is None."""
     if margins[np.argmax(rails)] < 0:
-        raise InputError(f"{what} has no margin at the highest rail, {max(rails):.3f} V")
+        if above is None:
+            raise InputError(f"{what} has no margin at the highest rail, {max(rails):.3f} V")
+        return above
     rail = butterfly.zero_crossing(rails, margins)
     return -np.inf if rail is None else rail
 
@@ -69,10 +73,11 @@ def analyse(folder):
     cells = [label for label in labels if not label.startswith("canary")]
     if len(canaries) < MAJORITY or not cells:
         raise InputError(f"the sweeps hold {len(canaries)} canaries and {len(cells)} cells")
-    trips = sorted((crossing(rails, margins[label][:, Q1], label) for label in canaries), reverse=True)
+    # a canary with no q = 1 state at the highest rail counts as flipped at every rail
+    trips = sorted((crossing(rails, margins[label][:, Q1], label, np.inf) for label in canaries), reverse=True)
     majority = trips[MAJORITY - 1]
     if not np.isfinite(majority):
-        raise InputError(f"fewer than {MAJORITY} canaries trip within the sweep")
+        raise InputError(f"the fifth canary's trip lies outside the sweep ({max(rails):.3f} V to {min(rails):.3f} V)")
     worst = (-np.inf, None, None)
     by_state = {Q1: -np.inf, Q0: -np.inf}
     for cell in cells:
@@ -101,6 +106,7 @@ def main(arguments):
         return 2
     majority, (rail, cell, state) = found["majority"], found["worst"]
     tripped = [trip for trip in found["trips"] if np.isfinite(trip)]
+    print(f"canaries_above_sweep = {sum(trip == np.inf for trip in found['trips'])}")
     print(f"majority_trip_mv = {1e3 * majority:.3f}")
     print(f"canary_trip_high_mv = {1e3 * max(tripped):.3f}")
     print(f"canary_trip_low_mv = {1e3 * min(tripped):.3f}")

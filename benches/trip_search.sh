@@ -15,4 +15,4 @@ if [ ! -s trip.raw ] || grep -qi "^error" trip.log; then
   echo "error: the trip sweep failed, see trip.log"
   exit 1
 fi
-grep -i "trip_rail\|nflip_top" trip.log
+grep -i "trip_rail" trip.log

@@ -21,7 +21,9 @@ covering test is not built yet, the case stands in signoff/pending.
        the bleed drops the rail faster than the OTA slews the gate, and the rail spends about 0.3 ms near
        0.1 V, so data are lost.
      - Serious
-     - The follower's gate is held at or near its working point whenever the rail reaches its target.
+     - The follower's gate is held at or near its working point whenever the rail reaches its target (see S3
+       for the scheme that was built). The entry dip is below 0.5 mV at code 31 at every corner; at fs and
+       code 0 the rail stays 71 to 87 mV above its target, because the OTA's input pair has no headroom there.
      - Entry case of the startup bench at every corner (entry_dip_mv). The retention bench prints the first
        count after entry, which must be below five.
    * - R2
@@ -119,5 +121,9 @@ covering test is not built yet, the case stands in signoff/pending.
        rail comes only after the entry dwell, so the rail cannot settle within 5 mV in 1 ms from zero at ss
        with 460 pF.
      - Serious
-     - See the regulator's reference page for the start-up scheme that was built.
-     - startup bench at every corner, codes 31 and 0.
+     - The timed hand-over was removed, and SENSE with it. The OTA senses the rail in retention, and a gate
+       floor amplifier holds the follower's gate near its bleed-only working point. While SLEEP is low, and
+       after it rises until a landing comparator sees the rail within about 80 mV of VREF, the OTA regulates
+       the replica, so the rail lands from above without waiting for the controller. A scratch run of the
+       plan's hand-over at ss, 0 C, code 31 settled only after 1035 us.
+     - startup bench at every corner, codes 31 and 0, with the entry case (entry_dip_mv).

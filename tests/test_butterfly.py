@@ -1,29 +1,16 @@
 import importlib.util
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from sweeps import run_script, step, write_sweep
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "butterfly.py"
 
 spec = importlib.util.spec_from_file_location("butterfly", SCRIPT)
 butterfly = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(butterfly)
-
-
-def step(x, threshold, rail):
-    """Inverter that switches over 0.2 mV around its threshold."""
-    return rail * np.clip((threshold + 1e-4 - x) / 2e-4, 0, 1)
-
-
-def write_sweep(path, forced, columns):
-    names = ["v-sweep"] + [f"v({label})" for label, _ in columns]
-    rows = [" ".join(names)]
-    values = np.column_stack([forced] + [curve for _, curve in columns])
-    rows += [" ".join(f"{value:.9e}" for value in row) for row in values]
-    path.write_text("\n".join(rows) + "\n")
 
 
 def cell_files(directory, tag, rail, cells):
@@ -41,16 +28,7 @@ def cell_files(directory, tag, rail, cells):
 
 
 def run(arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT)] + arguments, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return result, figures
+    return run_script(SCRIPT, arguments)
 
 
 def test_symmetric_cell(tmp_path):

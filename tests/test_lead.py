@@ -1,24 +1,13 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from sweeps import run_script, step, write_sweep
+
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "lead.py"
 # the ideal curves stay inside the butterfly's window only while a canary's shift is below the rail
 RAILS = ["0.25", "0.30", "0.35", "0.40", "0.45", "0.50", "0.55", "0.60"]
-
-
-def step(x, threshold, rail):
-    return rail * np.clip((threshold + 1e-4 - x) / 2e-4, 0, 1)
-
-
-def write_sweep(path, forced, columns):
-    names = ["v-sweep"] + [f"v({label})" for label, _ in columns]
-    values = np.column_stack([forced] + [curve for _, curve in columns])
-    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in values]
-    path.write_text("\n".join(rows) + "\n")
 
 
 def write_rail(folder, word, nodes):
@@ -44,16 +33,7 @@ def make_run(folder, cells, trips=TRIPS, rails=RAILS, step_text="0.015"):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return result, figures
+    return run_script(SCRIPT, [folder])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -101,11 +81,25 @@ def test_hold_margin_at_the_trip_plus_one_step(tmp_path):
 def test_too_few_canaries_trip(tmp_path):
     make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], trips=[0.43, 0.41, 0.42, 0.40, 0.05, 0.05, 0.05, 0.05])
     result, _ = run(tmp_path)
-    assert result.returncode != 0 and "canaries" in result.stderr
+    assert result.returncode != 0 and "fifth canary" in result.stderr
 
 
-def test_a_trip_above_the_sweep_fails(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], trips=[0.63] + TRIPS[1:])
+def test_a_canary_above_the_sweep_counts_as_tripped(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], trips=[0.63] + TRIPS[1:])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["canaries_above_sweep"] == 1
+    assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
+
+
+def test_five_canaries_above_the_sweep_fail(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], trips=[0.63, 0.64, 0.65, 0.66, 0.67, 0.4, 0.39, 0.38])
+    result, _ = run(tmp_path)
+    assert result.returncode != 0 and "fifth canary" in result.stderr
+
+
+def test_a_cell_without_margin_at_the_top_fails(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.31)])
     result, _ = run(tmp_path)
     assert result.returncode != 0 and "highest rail" in result.stderr
 

@@ -23,7 +23,24 @@ from 0 to 70 C.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), each from `signoff sim signoff/lowkeep.toml BENCH` on the
+netlists in cells/, at the corners named. The limits are the specification's. Unmet rows and parts not yet built
+are listed in signoff/pending.
+
+| Row | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| Leakage at the settled rail, share of 1.8 V | at most 40% (stretch 20%) | 18.9% (rail 412.5 mV, code 8) | leakage, ff 70 C |
+| Regulator phase margin, bleed only to full load | at least 50 deg | 90.9 deg worst (tt); 91 to 98 deg elsewhere | stability, all five corners |
+| Start-up settling within 5 mV from a zero rail | at most 1000 us | 536 us worst (ss, code 31) | startup, all five corners |
+| Start-up ripple, last 0.5 ms | at most 1 mV | 0.5 uV worst (ss) | startup, all five corners |
+| Controller testbench failures and unknown outputs | 0 and 0 | 0 and 0 (13 cases) | logic |
+| Canary lead over the worst of 256 mismatched cells | at least 25 mV | 107 mV (tt, sample 1); -52 to 19 mV at fs (missed) | lead, tt and fs |
+| Whole circuit at tt: checkerboard and inverse read back | 0 errors | not measured: the run exceeds its time limit | retention, tt |
+| Controller current in settled retention | at most 1.5 uA | not measured: the controller does not stay settled | iq, tt |
+
+The lead bench at tt without mismatch gives a majority canary trip of 422 mV, a worst cell retention voltage of
+151 mV, a lead of 272 mV and a hold margin of 130 mV at the trip plus one step. The retention bench's DC trip search
+gives 406.5 mV at tt (knob 2), so the search settles at code 12 (0.435 V).
 
 ## Sign-off
 
