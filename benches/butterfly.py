@@ -82,15 +82,21 @@ def side_peak(u, gap):
     return np.max(gap[peaks]) if len(peaks) else np.max(gap)
 
 
-def lobe_margins(q_forced, qb_of_q, qb_forced, q_of_qb, rail):
-    """Signed side of the largest square in the q = 1 and q = 0 lobes."""
+def lobe_margins(q_forced, qb_of_q, qb_forced, q_of_qb, rail, strict=True):
+    """Signed side of the largest square in the q = 1 and q = 0 lobes.
+
+    Where a curve ends before it crosses the diagonal, strict raises an error. Otherwise the side it does not reach
+    is searched over the whole window with the curve held at its last value, which gives the negative margin of a
+    lobe that has gone (a canary whose raised ground lies above the rail)."""
     u_a, w_a = rotated(q_forced, qb_of_q)
     u_b, w_b = rotated(q_of_qb, qb_forced)
     reach = WINDOW * rail / np.sqrt(2)
     low = max(u_a[0], u_b[0], -reach)
     high = min(u_a[-1], u_b[-1], reach)
     if not (low < 0 < high):
-        raise InputError("the two sweeps do not overlap across the diagonal")
+        if strict:
+            raise InputError("the two sweeps do not overlap across the diagonal")
+        low, high = min(low, -reach), max(high, reach)
     right = np.linspace(0, high, 2001)
     left = np.linspace(0, low, 2001)
     gap_right = np.interp(right, u_b, w_b) - np.interp(right, u_a, w_a)

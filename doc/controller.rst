@@ -23,7 +23,7 @@ A first count of five or more means that the rail started below the trip: the se
 fresh canaries.
 
 In hold mode (MODE = 1) the controller counts once after the entry dwell at START. Five or more flipped falls back
-to a search from code 31; otherwise READY rises with that count as the reference. START may be reused in hold mode
+to a search from code 31, and otherwise READY rises with that count as the reference. START may be reused in hold mode
 only at an unchanged supply and temperature, because the DAC taps are ratiometric and the cells' retention voltage
 moves with temperature.
 

@@ -38,7 +38,9 @@ Sign-off run
 ------------
 
 Each whole-circuit run is held to 20 minutes and each lead run to 15. The whole-circuit run at tt needs more than
-40 minutes of transient, so it does not finish inside its limit, and the rows that rest on it stand in
-signoff/pending. Eleven whole-circuit runs, 40 lead runs and the block benches make a sign-off run of about an
-hour on 8 cores, twice the 30 minutes aimed at. The next steps are a canary latch that decides correctly at the
-solver's time steps and fewer time points per strobe.
+40 minutes of transient on its own. In the sign-off run of CI (53 minutes on 8 cores, with `.ci/run` on a clean
+clone), the eight whole-circuit runs that start together each held about 2 GB while their DC trip searches, second
+ngspice processes of about 2 GB, ran beside them, and the kernel killed the searches for lack of memory. The lead
+runs at ss did not finish their storage-node sweeps within 15 minutes. The rows that rest on these runs stand in
+signoff/pending. The next steps are the trip search inside the transient's own process, a canary latch that
+decides correctly at the solver's time steps, and fewer time points per strobe.

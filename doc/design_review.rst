@@ -22,7 +22,7 @@ covering test is not built yet, the case stands in signoff/pending.
        0.1 V, so data are lost.
      - Serious
      - The follower's gate is held at or near its working point whenever the rail reaches its target (see S3
-       for the scheme that was built). The entry dip is below 0.5 mV at code 31 at every corner; at fs and
+       for the scheme that was built). The entry dip is below 0.5 mV at code 31 at every corner. At fs and
        code 0 the rail stays 71 to 87 mV above its target, because the OTA's input pair has no headroom there.
      - Entry case of the startup bench at every corner (entry_dip_mv). The retention bench prints the first
        count after entry, which must be below five.
@@ -31,7 +31,7 @@ covering test is not built yet, the case stands in signoff/pending.
        weak-inversion pair slews at only 4π·n·vT·GBW.
      - Serious
      - Start-up does not wait for the OTA's slew. GBW is set by the phase margin alone.
-     - startup bench at ss and 0 C, codes 31 and 0; stability bench at the same bias.
+     - startup bench at ss and 0 C, codes 31 and 0, and the stability bench at the same bias.
    * - R3
      - The back-off of two codes guarantees only one step above the majority trip (13.5 mV at 1.62 V), so
        a 35 mV lead leaves less than the 50 to 60 mV that a 20 mV hold margin needs.
@@ -45,7 +45,7 @@ covering test is not built yet, the case stands in signoff/pending.
      - Serious
      - Long PMOS, footer and load both nfet_01v8, knob taps low in the string, footer ratio and knob
        chosen for the lead at ss and 0 C and the rail at 70 C.
-     - Canary bench at ss 0 C and at both skewed corners (access, PMOS and footer currents, raise); lead
+     - Canary bench at ss 0 C and at both skewed corners (access, PMOS and footer currents, raise), and the lead
        bench with one knob at every corner.
    * - R5
      - At ss and 0 C a canary one step below its trip needs milliseconds to seconds to flip, and its
@@ -59,7 +59,7 @@ covering test is not built yet, the case stands in signoff/pending.
      - A first count of five or more is taken as a trip, so a START below the trip settles below the
        worst cells with READY high over lost data.
      - Serious
-     - A trip is accepted only after a count below five in the same search; otherwise the search restarts
+     - A trip is accepted only after a count below five in the same search. Otherwise the search restarts
        from code 31 with the header on and fresh canaries. Hold mode counts once after the entry dwell.
      - Controller testbench: START three and four codes below the trip in both modes, and all eight FLIP
        high at the first count.
@@ -69,7 +69,7 @@ covering test is not built yet, the case stands in signoff/pending.
      - Serious
      - The reference becomes the present count after each step. Three steps, or all eight flipped, start
        a new search.
-     - Controller testbench: one extra flip raises CODE by exactly one, which then holds for 50 ticks;
+     - Controller testbench: one extra flip raises CODE by exactly one, which then holds for 50 ticks, and
        hold mode with two canaries above START.
    * - R8
      - CRST raised the canary wordline with both bitlines at the rail, which is a read, so a flipped
@@ -114,7 +114,7 @@ covering test is not built yet, the case stands in signoff/pending.
      - A sticky SUSPECT output is set by a first count of five or more (search or hold mode) and by all
        eight canaries flipping while settled. It clears at the next entry. START may be reused only at an
        unchanged supply and temperature.
-     - Controller testbench: START below the trip in both modes sets SUSPECT; a clean search and a clean
+     - Controller testbench: START below the trip in both modes sets SUSPECT, while a clean search and a clean
        hold entry leave it low.
    * - S3
      - A replica follower regulated by the same OTA does not speed up power-up, and its hand-over to the

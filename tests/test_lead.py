@@ -92,6 +92,15 @@ def test_a_canary_above_the_sweep_counts_as_tripped(tmp_path):
     assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
 
 
+def test_a_canary_lobe_gone_at_a_low_rail(tmp_path):
+    # at 0.15 V the canary curves shifted by -0.215 V no longer cross the diagonal
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], rails=["0.15"] + RAILS)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
+    assert figures["canary_trip_high_mv"] == pytest.approx(430, abs=1)
+
+
 def test_five_canaries_above_the_sweep_fail(tmp_path):
     make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], trips=[0.63, 0.64, 0.65, 0.66, 0.67, 0.4, 0.39, 0.38])
     result, _ = run(tmp_path)

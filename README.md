@@ -30,12 +30,12 @@ are listed in signoff/pending.
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | Leakage at the settled rail, share of 1.8 V | at most 40% (stretch 20%) | 18.9% (rail 412.5 mV, code 8) | leakage, ff 70 C |
-| Regulator phase margin, bleed only to full load | at least 50 deg | 90.9 deg worst (tt); 91 to 98 deg elsewhere | stability, all five corners |
+| Regulator phase margin, bleed only to full load | at least 50 deg | 90.9 deg worst (tt), 91 to 98 deg elsewhere | stability, all five corners |
 | Start-up settling within 5 mV from a zero rail | at most 1000 us | 536 us worst (ss, code 31) | startup, all five corners |
 | Start-up ripple, last 0.5 ms | at most 1 mV | 0.5 uV worst (ss) | startup, all five corners |
 | Controller testbench failures and unknown outputs | 0 and 0 | 0 and 0 (13 cases) | logic |
-| Canary lead over the worst of 256 mismatched cells | at least 25 mV | 107 mV (tt, sample 1); -52 to 19 mV at fs (missed) | lead, tt and fs |
-| Whole circuit at tt: checkerboard and inverse read back | 0 errors | not measured: the run exceeds its time limit | retention, tt |
+| Canary lead over the worst of 256 mismatched cells | at least 25 mV | 107 to 184 mV (tt), 56 to 166 mV (ff), 62 to 146 mV (sf), -52 to 48 mV (fs, missed), ss not finished | lead, eight samples a corner, sweeps of the sign-off run |
+| Whole circuit at tt: checkerboard and inverse read back | 0 errors | not measured: no run was completed | retention, tt |
 | Controller current in settled retention | at most 1.5 uA | not measured: the controller does not stay settled | iq, tt |
 
 The lead bench at tt without mismatch gives a majority canary trip of 422 mV, a worst cell retention voltage of
@@ -45,7 +45,7 @@ gives 406.5 mV at tt (knob 2), so the search settles at code 12 (0.435 V).
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
 lists every specification row not yet met and every part not yet built, with its reason. The locked rows are in
 `signoff/lowkeep.limits.toml`, an unchanged copy of the project owner's file.
 
@@ -65,7 +65,7 @@ pytest (Debian's python3-numpy and python3-pytest), and the sky130A PDK under `$
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block; lowkeep.spice is the analog top level |
+| cells/ | one hand-written SPICE subcircuit per block, with lowkeep.spice as the analog top level |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, the co-simulated retention host, and the measurement scripts they call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
