@@ -119,7 +119,9 @@ def cell_position(label):
     return (int(match.group(1)), int(match.group(2))) if match else None
 
 
-def analyse(triples):
+def analyse(triples, gone_allowed=lambda cell: False):
+    """Margins of every cell at every rail. A cell for which gone_allowed is true may have a lobe that no longer
+    crosses the diagonal, and gets that lobe's negative margin instead of an error."""
     rails, results = [], []
     cells = None
     for rail, q_path, qb_path in triples:
@@ -133,7 +135,8 @@ def analyse(triples):
             raise InputError(f"rail {rail} V does not list the same cells as the first")
         margins = {}
         for cell in cells:
-            margins[cell] = lobe_margins(q_forced, qb_curves[cell], qb_forced, q_curves[cell], rail)
+            margins[cell] = lobe_margins(q_forced, qb_curves[cell], qb_forced, q_curves[cell], rail,
+                                         strict=not gone_allowed(cell))
         rails.append(rail)
         results.append(margins)
     return np.array(rails), cells, results

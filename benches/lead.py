@@ -54,22 +54,6 @@ def triples(folder):
     return sorted(found)
 
 
-def analyse_sweeps(found):
-    """butterfly.analyse, but a canary whose q = 1 curve no longer crosses the diagonal gets a negative margin."""
-    rails, results, labels = [], [], None
-    for rail, q_path, qb_path in found:
-        q_forced, qb_curves = butterfly.read_sweep(q_path)
-        qb_forced, q_curves = butterfly.read_sweep(qb_path)
-        if set(qb_curves) != set(q_curves) or labels is not None and set(labels) != set(qb_curves):
-            raise InputError(f"{q_path} and {qb_path} do not list the same nodes as the other rails")
-        labels = labels or sorted(qb_curves)
-        results.append({label: butterfly.lobe_margins(q_forced, qb_curves[label], qb_forced, q_curves[label], rail,
-                                                      strict=not label.startswith("canary"))
-                        for label in labels})
-        rails.append(rail)
-    return np.array(rails), labels, results
-
-
 def crossing(rails, margins, what, above=None):
     """The rail at which a margin falls through zero, -inf below the sweep. Above the sweep it is `above`, or an
     error where that is None."""
@@ -83,7 +67,8 @@ def crossing(rails, margins, what, above=None):
 
 def analyse(folder):
     step = read_step(folder / "step.txt")
-    rails, labels, results = analyse_sweeps(triples(folder))
+    # a canary whose raised ground lies above the rail has no q = 1 curve across the diagonal
+    rails, labels, results = butterfly.analyse(triples(folder), gone_allowed=lambda label: label.startswith("canary"))
     margins = {label: np.array([result[label] for result in results]) for label in labels}
     canaries = [label for label in labels if label.startswith("canary")]
     cells = [label for label in labels if not label.startswith("canary")]
