@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 RTL := rtl/lowkeep_controller.sv
 
-.PHONY: all build controller cosim forcing logic-test pytest test signoff retention sweeps clean
+.PHONY: all build controller cosim forcing logic-test pytest test signoff retention clean
 
 all: build retention
 

@@ -86,7 +86,6 @@ meas tran i_supply avg i(vsupply) from=$&t_from to=$&t_to
 meas tran i_buffer avg i(vbuffer_meter) from=$&t_from to=$&t_to
 meas tran rail avg v(vrail) from=$&t_from to=$&t_to
 meas tran reference avg v(vref) from=$&t_from to=$&t_to
-meas tran header avg v(sleep) from=$&t_from to=$&t_to
 meas tran ready_low min v(ready) from=$&t_from to=$&t_to
 meas tran suspect_high max v(suspect) from=$&t_from to=$&t_to
 let current_ua = -1e6*i_supply - 1e6*i_buffer
