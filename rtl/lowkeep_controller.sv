@@ -15,7 +15,8 @@ module lowkeep_controller (
     output logic       sleep,
     output logic       ready,
     output logic       active,
-    output logic       suspect
+    output logic       suspect,
+    output logic       floor
 );
 
   localparam logic [4:0] TOP_CODE = 5'd31;
@@ -41,6 +42,7 @@ module lowkeep_controller (
   logic [1:0] steps;
   logic sleep_q;
   logic ready_q;
+  logic floor_q;
 
   logic [3:0] count;
   logic [15:0] dwell_span;
@@ -61,6 +63,7 @@ module lowkeep_controller (
   // ret falling must turn the header on at once, not at the next tick
   assign sleep = sleep_q & ret;
   assign ready = ready_q & ret;
+  assign floor = floor_q & ready;
 
   // latches evaluate in the low half of a strobe tick, so flip has settled by the next rising edge
   assign sclk = strobe & ~clk;
@@ -79,6 +82,7 @@ module lowkeep_controller (
       strobe     <= 1'b0;
       sleep_q    <= 1'b0;
       ready_q    <= 1'b0;
+      floor_q    <= 1'b0;
       active     <= 1'b0;
       suspect    <= 1'b0;
       holding    <= 1'b0;
@@ -111,6 +115,7 @@ module lowkeep_controller (
             phase      <= REFRESH;
             active     <= 1'b0;
             suspect    <= 1'b0;
+            floor_q    <= 1'b0;
             crst       <= 1'b1;
             code       <= start;
             holding    <= mode;
@@ -146,9 +151,15 @@ module lowkeep_controller (
                 steps     <= '0;
                 strobe    <= 1'b1;
               end
-            end else if (count < MAJORITY) begin
+            end else if (count < MAJORITY && code != 5'd0) begin
               seen_below <= 1'b1;
-              if (code != 5'd0) code <= code - 5'd1;
+              code       <= code - 5'd1;
+            end else if (count < MAJORITY) begin
+              // floor settle: the lowest tap lies above the trip, so back off as after a trip
+              code     <= backed_off[5] ? TOP_CODE : backed_off[4:0];
+              floor_q  <= 1'b1;
+              settling <= 1'b1;
+              refresh();
             end else if (seen_below) begin
               // trip accepted: back off, then rewrite the canaries before the reference count
               code     <= backed_off[5] ? TOP_CODE : backed_off[4:0];
@@ -188,6 +199,7 @@ module lowkeep_controller (
 
   task automatic restart();
     code       <= TOP_CODE;
+    floor_q    <= 1'b0;
     holding    <= 1'b0;
     seen_below <= 1'b0;
     settling   <= 1'b0;

@@ -13,11 +13,11 @@ module controller_tb;
   logic [3:0] dwell = 4'd1;
   logic [7:0] flip;
   logic [4:0] code;
-  logic crst, sclk, sleep, ready, active, suspect;
+  logic crst, sclk, sleep, ready, active, suspect, floor;
 
   lowkeep_controller dut (
       .clk, .rst_n, .ret, .mode, .start, .margin, .dwell, .flip,
-      .code, .crst, .sclk, .sleep, .ready, .active, .suspect
+      .code, .crst, .sclk, .sleep, .ready, .active, .suspect, .floor
   );
 
   always #(TICK / 2) clk = ~clk;
@@ -54,9 +54,9 @@ module controller_tb;
 
   // every output must be known from the first tick after reset on
   always @(negedge clk) begin
-    if (rst_n && ((^{code, crst, sclk, sleep, ready, active, suspect}) === 1'bx)) begin
+    if (rst_n && ((^{code, crst, sclk, sleep, ready, active, suspect, floor}) === 1'bx)) begin
       unknown_outputs++;
-      $display("UNKNOWN %0t: outputs %b", $time, {code, crst, sclk, sleep, ready, active, suspect});
+      $display("UNKNOWN %0t: outputs %b", $time, {code, crst, sclk, sleep, ready, active, suspect, floor});
     end
   end
 
@@ -130,6 +130,7 @@ module controller_tb;
     wait_ready(200, "search");
     expect_true(code == 13, "search settled away from the trip plus MARGIN");
     expect_true(!suspect, "SUSPECT set in a clean search");
+    expect_true(!floor, "FLOOR set after a trip");
     hold_code(13, 50, "settled search");
     leave();
 
@@ -233,6 +234,26 @@ module controller_tb;
     forced = '0;
     wait_ready(400, "search after collapse");
     leave();
+
+    // R14, R19: no majority down to code 0 settles at code MARGIN with FLOOR high
+    cases++;
+    set_trips(0, 0, 0, 0, 0, 0, 0, 0);
+    enter(0, 4);
+    wait_ready(200, "floor settle");
+    expect_true(code == 2, $sformatf("floor settle at code %0d, not MARGIN", code));
+    expect_true(floor && !suspect, "floor settle without FLOOR, or with SUSPECT");
+    hold_code(2, 50, "floor settle");
+    leave();
+    expect_true(!floor, "FLOOR still high after wake");
+
+    // a trip at the first code above 0 is a trip, not a floor
+    cases++;
+    set_trips(1, 1, 1, 1, 1, 0, 0, 0);
+    enter(0, 4);
+    wait_ready(200, "trip at code 0");
+    expect_true(code == 2 && !floor, $sformatf("trip at code 0 settled at %0d with FLOOR %b", code, floor));
+    leave();
+    set_trips(14, 13, 13, 12, 12, 11, 10, 9);
 
     // wake in the middle of a search
     cases++;
