@@ -19,7 +19,7 @@ xinvn_knob1 knob1_n knob1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 xinvp_knob2 knob2_n knob2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinvn_knob2 knob2_n knob2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* string, 120 units of 60 kohm from vss (tap0) to vdd (tap120)
+* string, 120 units of 60 kohm from vss (tap0) to vdd
 * w 0.35 at the narrowest width, l 59.4 for 60 kohm with both heads, 250 na at 1.8 v
 xunit0 vss tap1 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit1 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
@@ -37,7 +37,10 @@ xunit12 tap12 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit13 tap13 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit14 tap14 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit15 tap15 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+* two thirds of a unit below code 0, one unit beside two in series, so code 0 sits at 0.25 v at 1.8 v
 xunit16 tap16 tap17 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+xunit16_low tap16 tap16_mid vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+xunit16_high tap16_mid tap17 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit17 tap17 tap18 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit18 tap18 tap19 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit19 tap19 tap20 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
@@ -140,7 +143,11 @@ xunit115 tap115 tap116 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit116 tap116 tap117 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit117 tap117 tap118 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 xunit118 tap118 tap119 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
-xunit119 tap119 vdd vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+xunit119 tap119 tap120 vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+* one third of a unit at the top, three units side by side, so the string stays 120 units long
+xunit120_a tap120 vdd vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+xunit120_b tap120 vdd vss sky130_fd_pr__res_high_po w=0.35 l=59.4
+xunit120_c tap120 vdd vss sky130_fd_pr__res_high_po w=0.35 l=59.4
 
 * code tree, taps 17 to 48, code0 at the leaves
 * minimum nfet switches, since the outputs drive gates only
