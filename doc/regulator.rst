@@ -4,25 +4,26 @@ Regulator
 Design
 ------
 
-The regulator holds VRAIL at VREF in retention. A two-stage Miller OTA compares VRAIL with VREF and drives the gate of an nfet_01v8_lvt source follower (W 40 um, L 0.5 um) from VDD to VRAIL. The follower only sources current. A fixed bleed of 350 nA always loads the rail, so the rail can fall when the buffer leaks little. A pfet_01v8 header (W 200 um, L 0.5 um) ties VRAIL to VDD while SLEEP is low. Its long channel keeps the off-state leakage far below the bleed.
+The regulator holds VRAIL at VREF in retention. A two-stage Miller OTA compares VRAIL with VREF and drives the gate of an nfet_01v8_lvt source follower (W 40 um, L 0.5 um) from VDD to VRAIL. The follower only sources current. A fixed bleed of 350 nA always loads the rail, so the rail can fall when the buffer leaks little. A pfet_01v8 header (W 200 um, L 0.5 um) ties VRAIL to VDD while SLEEP is low. Its off-state leakage is below 40 pA at every corner.
 
 The bias is a weak-inversion beta multiplier with a unit current of 25 nA (ratio 8, 2.9 MOhm of res_high_po). Every current in the block is a multiple of this unit. A capacitor lifts the start-up node with the supply ramp and pulls the PMOS diode down until the core conducts. A weak pull-up restarts a core that has stopped.
 
-The OTA has a 50 nA pfet_01v8_lvt input pair. The second stage runs at 50 nA and can sink up to 150 nA, which is more than its own pull-up plus the whole first-stage tail, so a large input step cannot carry the gate along with the first-stage output. The second-stage input devices are 1.4 units wide, which puts the first-stage output at the level of the mirror node. This matters at code 0, where the input pair has little drain headroom and a difference between the two nodes becomes an input offset. Compensation uses 16 pF of cap_mim_m3_1 in series with 2 MOhm of res_high_po.
+The OTA has a 50 nA pfet_01v8_lvt input pair (W 1 um, L 4 um) with its body at VDD, on an nfet_01v8_lvt mirror (W 8 um, L 2 um). The input common mode runs from 0.225 V (code 0 at 1.62 V) to 0.79 V (code 31 at 1.98 V). At code 0 the pair's source sits only a little above its gate, so the mirror must stay low and the pair's threshold high. The lvt mirror stays below 0.35 V at every corner, and the body effect raises the pair's threshold most at low common mode, which keeps about 0.4 V across the pair at code 0 and fs and leaves 0.33 V for the tail at code 31 and ss. The second stage runs at 50 nA, and its input device has the mirror's current density, so the first-stage output rests at the mirror level and the systematic offset stays below 0.3 mV. Compensation uses 16 pF of cap_mim_m3_1 in series with 2 MOhm of res_high_po.
 
-Gate floor
-----------
+In settled retention at tt the bleed draws 353 nA and the OTA, bias and entry comparator 190 nA (operating point of a scratch deck with current meters in the bleed and the entry sink, code 16).
 
-A replica follower (W 3 um) shares the gate and carries one unit, 5% below the bleed density of the main follower. A small amplifier compares the replica source with VREF and steers up to 200 nA into the gate only when the replica falls below VREF. The floor lets the rail rise from zero within the start-up limit, because the gate does not wait for the slew of the OTA.
+Entry and hand-over
+-------------------
 
-Entry hold
-----------
+While SLEEP is low the regulator holds. The OTA senses the source of a replica follower (W 3 um) that shares the gate and carries six bias units, so the gate is regulated above its working point at full load while the header holds the rail at VDD. The OTA stays in its linear range, so no integrator winds up.
 
-When SLEEP is low the regulator holds. The OTA senses the replica source instead of VRAIL, and the replica carries six units, so the gate is regulated at a point above its full-load working point while the header holds the rail at VDD. When SLEEP rises the rail falls on the bleed and the buffer leakage, and the OTA stays at its working point because it still senses the replica. The follower catches the rail at or above its target at every load.
+When SLEEP rises the header turns off and a timer starts (one bias unit into 12 pF). While it runs the OTA still senses the replica, the gate stays where it was, and the follower catches the falling rail at or above VREF at every load. The hold ends 250 to 400 us after the sleep edge, whatever the rail does. The replica's switch then opens, a 0.2 pF capacitor holds the OTA input, and a second ramp (one unit into 2.5 pF) opens the switch from VRAIL gradually over the next 60 to 120 us. The OTA sees the rail arrive slowly from above and takes it down to VREF, and the replica's load is switched off. No signal from the controller and no comparison of the rail times the hand-over, so it cannot stall.
 
-A comparator with an 8:1 input ratio ends the hold when VRAIL comes within about 75 mV of VREF (70 to 86 mV over the corners). This trip point lies above the level where the held gate lands the rail at bleed only (26 to 52 mV above VREF), so the hold always ends. The comparator sets a latch that SLEEP low resets. The latch removes the extra replica load, turns the comparator off and disconnects the replica from the OTA input. A 0.2 pF capacitor then holds the OTA input, and one unit charging 1 pF opens the switch from VRAIL slowly over some tens of microseconds. The OTA therefore sees the rail arrive gradually, and the rail approaches its target from above. No signal from the controller times the hand-over.
+The bleed alone discharges 550 pF from VDD too slowly for the hold, so an entry sink speeds the fall. A comparator on the rail and VREF, with a 2:1 mirror, feeds a diode whose mirror of about 750 sinks 4 to 13 uA from the rail while it is more than some 25 mV above VREF. The rail then arrives within about 300 us at every corner and load, about 100 us before the hold ends at ss. An offset of this comparator can only cost current, because the OTA and follower hold the rail against any sink the comparator leaves on. The comparator stays biased in active mode, and a switch on the sink diode holds the sink off while SLEEP is low, so sleep edges do not disturb VREF.
 
-In retention the comparator, the ramp and the extra replica load draw no current. The supply current of the regulator in retention at tt is 633 nA, of which the bleed takes 356 nA.
+The timer and ramp capacitors are tied to VDD. At power-up with SLEEP high both nodes follow the supply, there is no hold, and the OTA drives the gate up from the rail at its slew rate. At power-up with SLEEP low the timer is held at 0 V, and the replica loop settles within the active period. A one-tick active period (0.977 ms) resets the timer and the ramp within microseconds and regains the replica's working point.
+
+In retention the replica load, the timer, the ramp and the sink draw no current.
 
 Ports
 -----
@@ -40,38 +41,50 @@ sleep input     high in retention (header off), logic at vdd
 Benches
 -------
 
-The stability bench takes the loop gain as T / (1 - T), where T is the closed-loop response of VRAIL to an AC source in series with VREF. This holds because VREF and VRAIL drive the two sides of the same input pair once the hold has ended. The bench checks the latch in the operating point and prints no figure if a regulator is left holding. It runs at code 16 with buffer_rest on the rail, once with bleed only and once with an added sink of 0.31 uA. That sink is the leakage of buffer_rest at 0.72 V, ff and 70 C, in its held state.
+The stability bench takes the loop gain as T / (1 - T), where T is the closed-loop response of VRAIL to an AC source in series with VREF. This holds because VREF and VRAIL drive the two sides of the same input pair once the hold has ended, and the bench stops with an error if the operating point has left any regulator holding. It runs codes 0, 16 and 31, each with six loads: buffer_rest alone, buffer_rest with 300 pF of cap_mim_m3_1 (450 to 550 pF in all), and 65 pF alone, each with bleed only and at full load. Full load adds 0.31 uA to buffer_rest (its leakage at 0.72 V, ff and 70 C) or, with 65 pF alone, 1.05 uA for the whole buffer's leakage (0.74 uA at sf plus 0.31 uA). It prints pm_deg and ugf_khz for each case, pm_min_deg, and loop_gain_1hz_db at codes 0 and 31 with buffer_rest alone and bleed only. The three codes share one retention_dac each, which leaves each T exact.
 
-The startup bench ramps VDD from 0 V in 10 us with SLEEP high, at codes 31 and 0. Its entry cases start with the header on and raise SLEEP at 1.5 ms, at codes 31 and 0, each with bleed only and with the added sink. SLEEP is driven through sky130_fd_sc_hd__buf_2, and every VREF comes from a retention_dac instance. The entry figures are the lowest VRAIL − VREF after the sleep edge (entry_dip_mv, positive below the target) and VRAIL − VREF 1 ms after the edge (entry_error_mv). The dip must stay within 5 mV.
+The startup bench ramps VDD from 0 V in 10 us. Its start-up cases have SLEEP high from power-up, at codes 31 and 0, with buffer_rest alone and with 300 pF more, and print settle_us and ripple_mv (peak-to-peak over 2.5 to 3 ms). Its entry cases start with the header on, raise SLEEP at 1.5 ms after a long active period, lower it at 3 ms and raise it again one tick later at 3.977 ms. They run at codes 31, 16 and 0, with 65 pF alone and with buffer_rest and 300 pF, each with bleed only and at full load, and print entry_error_mv (VRAIL − VREF 1 ms after each sleep edge) and entry_dip_mv (VREF 1 ms after the edge less the lowest VRAIL until the next edge, positive below the target). The order is code 31, 16, 0, and within a code 65 pF bleed only, large bleed only, 65 pF full load, large full load, each with the long entry first. Three more regulators step their DAC from code 16 to 17 at 1.5 ms and back at 2.5 ms (65 pF bleed only, 65 pF full load, large bleed only) and print step_overshoot_mv (highest VRAIL above the new target), step_dip_mv (new target less the lowest VRAIL) and step_error_mv. The code 16 large bleed-only entry case is metered and prints supply_na, the regulator's own supply current in settled retention with the buffer's leakage taken out. SLEEP is driven through sky130_fd_sc_hd__buf_2, and each group of cases shares its retention_dac instances, so each VREF carries the input pairs of up to four regulators.
+
+The startup bench takes up to 2 min 33 s (fs) and 1.1 GB, and the stability bench about 35 s and 0.85 GB.
 
 Figures
 -------
 
 All figures come from the schematic, in the stability and startup benches run through signoff at each corner.
 
-================ ============= ============= ============= ============= =============== ========================
-Figure           tt            ss            ff            sf            fs              Case
-================ ============= ============= ============= ============= =============== ========================
-pm_min_deg       90.9          91.1          93.5          97.7          93.9            stability, both loads
-ugf_khz          3.7 to 3.8    2.9 to 3.0    4.9 to 5.0    4.0 to 4.1    3.5 to 3.9      stability, both loads
-settle_us        462           536           322           367           424             startup, code 31
-settle_us        269           382           188           348           243             startup, code 0
-ripple_mv        < 0.001       < 0.001       < 0.001       < 0.001       < 0.001         startup, both codes
-entry_dip_mv     0.1           0.1           0.1           0.1           0.2             startup, code 31
-entry_dip_mv     0.5           0.2           2.4           0.1           −86.9           startup, code 0
-entry_error_mv   −0.5 to 0.4   −0.2 to 0.2   −2.4 to 1.9   −0.1          −0.2            startup, code 31 and 0
-entry_error_mv                                                           70.9 to 86.9    startup, code 0
-================ ============= ============= ============= ============= =============== ========================
+=================== =============== =============== =============== =============== =============== ========================
+Figure              tt              ss              ff              sf              fs              Case
+=================== =============== =============== =============== =============== =============== ========================
+pm_min_deg          80.4            80.9            82.9            87.8            78.5            stability, code 0, large, bleed
+pm_deg              80.4 to 115.2   80.9 to 114.2   82.9 to 116.1   87.8 to 116.3   78.5 to 115.6   stability, all 18 cases
+ugf_khz             3.05 to 3.94    2.47 to 3.09    4.06 to 5.16    3.27 to 4.07    3.00 to 3.93    stability, all 18 cases
+loop_gain_1hz_db    67.4            66.5            68.0            66.9            67.6            stability, code 0
+loop_gain_1hz_db    68.0            66.9            68.7            67.8            67.9            stability, code 31
+settle_us           421             521             332             415             395             startup, code 31
+settle_us           237             334             174             239             215             startup, code 0
+settle_us           395             493             315             395             368             startup, code 31, large
+settle_us           218             407             158             216             197             startup, code 0, large
+ripple_mv           < 0.001         < 0.001         < 0.001         < 0.001         < 0.001         startup, all four
+entry_error_mv      −0.21 to −0.08  −0.18 to 0.05   −0.25 to −0.09  −0.23 to −0.08  −0.23 to −0.08  startup, all 24 entries
+entry_dip_mv        0.84            0.75            0.31            0.23            1.24            startup, worst of 24
+step_overshoot_mv   none            none            none            none            none            startup, all three
+step_dip_mv         0.18            0.15            0.19            0.17            0.20            startup, worst of three
+supply_na           543             450             700             601             608             startup, code 16
+=================== =============== =============== =============== =============== =============== ========================
 
-The entry rows give the larger of the bleed-only and full-load cases. At ff and code 0 the dip of 2.4 mV is the static offset of the OTA there. A negative dip means that the rail never went below its final target.
+At every corner but sf the worst entry dip is at code 0 with the large capacitance and bleed only. There the OTA takes the rail down from its landing level at the bleed's slow rate. The entry dips and the step dips include the static offset of 0.1 to 0.25 mV. After a DAC step up the rail approaches its new target from below without crossing it.
 
-With 360 pF added to the rail (460 pF in all) at code 31, the entry dip stays below 4 mV at tt and ss and the rail is within 5 mV about 1 ms after the sleep edge. These runs used scratch decks and are not part of a bench.
+Two crossings of the supply and temperature ranges were run with the startup bench outside signoff, in scratch copies with the corner's models. At ss and 0 C with 1.98 V, settle_us is at most 577, entry_error_mv lies between −0.17 and 0.41 and entry_dip_mv is at most 0.55. At ff and 70 C with 1.62 V, settle_us is at most 302, entry_error_mv lies between −0.22 and −0.08 and entry_dip_mv is at most 0.58.
+
+The header's leakage into the rail with SLEEP high was taken from a scratch operating point of the header device alone, rail at 0.225 and 0.79 V, gmin 1e-15 S and abstol 1e-16 A. It is at most 35 pA (ff, rail at 0.225 V), which moves by less than 1% at a tenfold lower gmin and is far below half the bleed.
 
 Open points
 -----------
 
-At fs and code 0 the OTA input pair has no headroom. The tail sits at about 0.45 V and the NMOS mirror at about 0.52 V, so the pair does not steer and the OTA has no gain. Start-up still meets its limit there because the floor holds the rail. The entry case does not, because the held OTA cannot regulate the replica and the comparator, built the same way, never trips. The rail then stays 71 to 87 mV above its target. An nfet_01v8_lvt mirror of W 4 um and L 1 um lowers the mirror node to 0.32 V and brings the offset at fs and code 0 to 3.4 mV in an operating point, but it has not been run in the benches.
+The regulators' mismatch has not been simulated. The entry comparator's threshold of some 25 mV above VREF must stay positive, or the sink stays partly on in retention and costs current.
 
-In the transient benches buffer_rest starts from a zero rail with both storage nodes equal and can stay near its metastable point, where it draws far more than its held leakage. The benches therefore load the rail somewhat more than a held buffer would.
+The benches share each retention_dac among several regulators, which loads VREF more than the single regulator of the top level does.
 
-Without buffer_rest on the rail the loop oscillates. Stability has been shown only with the capacitance of buffer_rest (about 100 pF).
+buffer_rest has 150 to 250 pF of its own in these models, more than the low end of the plan's range of 65 to 460 pF. The 65 pF cases therefore use a cap_mim_m3_1 alone, with a current sink in place of the buffer's leakage at full load.
+
+entry_error_mv, entry_dip_mv, loop_gain_1hz_db and the step figures are printed but are not rows of the sign-off configuration.

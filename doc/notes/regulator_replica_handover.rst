@@ -14,3 +14,6 @@ Fix
 
 The OTA senses the rail in retention, and a gate floor amplifier holds the follower's gate near its bleed-only
 working point. SENSE was removed from the controller.
+
+The gate floor amplifier that replaced it was later removed with the landing comparator
+(regulator_landing_stall.rst).
