@@ -7,15 +7,15 @@ export TMPDIR := /tmp
 
 RTL := rtl/lowkeep_controller.sv
 
-.PHONY: all build controller cosim forcing logic-test pytest test signoff retention clean
+.PHONY: all build controller logic forcing logic-test pytest test signoff retention clean
 
 all: build retention
 
-build: controller cosim
+build: controller logic
 
 controller: build/controller/lowkeep_controller.spice
 
-cosim: build/retention_host.vvp
+logic: build/retention_logic.spice
 
 build/controller/lowkeep_controller.json: $(RTL) scripts/synth.ys
 	mkdir -p build/controller
@@ -25,9 +25,13 @@ build/controller/lowkeep_controller.json: $(RTL) scripts/synth.ys
 build/controller/lowkeep_controller.spice: build/controller/lowkeep_controller.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@
 
-build/retention_host.vvp: $(RTL) benches/retention_host.sv
+# controller and retention host as XSPICE gates for the whole-circuit decks
+build/retention_logic.json: $(RTL) benches/retention_host.sv scripts/xspice.ys
 	mkdir -p build
-	iverilog -g2012 -s retention_host -o $@ $^
+	yosys -q -l build/retention_logic.log scripts/xspice.ys
+
+build/retention_logic.spice: build/retention_logic.json scripts/xspice_netlist.py
+	$(PYTHON) scripts/xspice_netlist.py $< $@
 
 build/controller_tb.vvp: $(RTL) tests/controller_tb.sv
 	mkdir -p build
@@ -50,6 +54,7 @@ logic-test: build/controller_tb.vvp build/host_tb.vvp
 	vvp -n build/host_tb.vvp +first=3 +second=0
 	vvp -n build/host_tb.vvp +first=0 +second=5
 	vvp -n build/host_tb.vvp +first=2 +second=7
+	vvp -n build/host_tb.vvp +first=1 +second=1 +flipped
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -2,13 +2,15 @@
 """Derive a DC deck from a co-simulated whole-circuit deck.
 
 usage: dc_deck.py DECK CONTROL OUT [NAME=VALUE ...] [tie:NODE=EXPRESSION ...] [off:INSTANCE=NODE ...]
+                  [drop:INSTANCE=1 ...]
 
-ngspice runs a d_cosim instance in one analysis only, so the DC sweeps of a whole-circuit bench run in a second
-ngspice on this derived deck. It keeps every line of DECK in its place (models, mismatch seed, cells and devices
+The DC searches of a whole-circuit bench run on this deck, derived from its transient deck, so that the logic and
+the bridges that drive the analog pins are held at fixed levels. It keeps every line of DECK in its place (models, mismatch seed, cells and devices
 alike, so that the mismatch draws are the same) except that:
 - each dac_bridge instance becomes 0 V sources on its outputs, so that every pin it drove is held low, or at
   EXPRESSION for a node named in tie:NODE=EXPRESSION,
-- the other XSPICE instances (d_cosim, adc_bridge) are left out,
+- the other XSPICE instances (digital sources and gates, adc_bridge) are left out, and so is each instance named
+  in drop:INSTANCE=1 (a subcircuit of digital gates, for example),
 - each NODE of an instance named in off:INSTANCE=NODE (repeated, or NODE,NODE) is tied to 0 V in that instance
   alone, which switches a block off (for example a regulator whose high-gain loops need gmin stepping at every DC
   point) while its devices stay in the deck,
@@ -26,8 +28,9 @@ def bridges(deck):
     return {match[1].lower() for match in re.finditer(r"(?im)^\.model\s+(\S+)\s+dac_bridge\b", deck)}
 
 
-def derive(deck, control, values, ties=None, offs=None):
+def derive(deck, control, values, ties=None, offs=None, drops=None):
     ties = {node.lower(): level for node, level in (ties or {}).items()}
+    drops = {name.lower() for name in (drops or [])}
     offs = {name.lower(): [node.lower() for node in nodes] for name, nodes in (offs or {}).items()}
     joined = re.sub(r"\n\+", " ", deck)
     drivers = bridges(joined)
@@ -50,13 +53,18 @@ def derive(deck, control, values, ties=None, offs=None):
                                   for index, item in enumerate(words)))
             lines += [f"v{word}_{node}_off {node}_{word}_off 0 0" for node in nodes]
             continue
+        if word in drops:
+            drops.discard(word)
+            continue
         if word.startswith("a"):
+            words = line.replace("[", " [ ").replace("]", " ] ").split()
+            if words[-1].lower() not in drivers:
+                continue
             match = re.fullmatch(r"(\S+)\s*\[([^\]]*)\]\s*\[([^\]]*)\]\s*(\S+)\s*", line)
             if not match:
-                raise ValueError(f"an XSPICE instance is not of the form NAME [IN] [OUT] MODEL: {line[:80]}")
-            if match[4].lower() in drivers:
-                lines += [f"v{match[1]}_{node} {node} 0 {ties.pop(node.lower(), 0)}" for node in match[3].split()]
-                found += 1
+                raise ValueError(f"a dac_bridge instance is not of the form NAME [IN] [OUT] MODEL: {line[:80]}")
+            lines += [f"v{match[1]}_{node} {node} 0 {ties.pop(node.lower(), 0)}" for node in match[3].split()]
+            found += 1
             continue
         lines.append(line)
     if drivers and not found:
@@ -65,6 +73,8 @@ def derive(deck, control, values, ties=None, offs=None):
         raise ValueError(f"no dac_bridge drives {', '.join(sorted(ties))}")
     if offs:
         raise ValueError(f"no instance {', '.join(sorted(offs))} was found")
+    if drops:
+        raise ValueError(f"no instance {', '.join(sorted(drops))} was found to drop")
     missing = sorted(set(re.findall(r"\{(\w+)\}", control)) - set(values))
     if missing:
         raise ValueError(f"no value given for {', '.join(missing)}")
@@ -87,14 +97,15 @@ def main(arguments):
         return 2
     deck, control, target = arguments[:3]
     pairs = [word.split("=", 1) for word in arguments[3:]]
-    values = {name: value for name, value in pairs if not name.startswith(("tie:", "off:"))}
+    values = {name: value for name, value in pairs if not name.startswith(("tie:", "off:", "drop:"))}
+    drops = [name[5:] for name, _ in pairs if name.startswith("drop:")]
     ties = {name[4:]: value for name, value in pairs if name.startswith("tie:")}
     offs = {}
     for name, value in pairs:
         if name.startswith("off:"):
             offs.setdefault(name[4:], []).extend(value.split(","))
     try:
-        text = derive(open(deck).read(), read_control(control), values, ties, offs)
+        text = derive(open(deck).read(), read_control(control), values, ties, offs, drops)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,7 @@
 Lowkeep iq: controller current in settled retention, controller as transistors, latches clocked every tick
 .param vdd=1.8
 .param knob=2 dwell=5
-* the settled code at tt from the retention bench's dc trip (0.407 V, code 10) and the back-off of two codes
-.param start=12
+.include settle.inc
 .include ../cells/retention_dac.spice
 .include ../cells/regulator.spice
 .include ../cells/buffer_rest.spice
@@ -53,7 +52,7 @@ rknob2 knob2_source knob2 1k
 * controller and the kit's buffers on the pins it drives
 xcontroller vdd vss clk rst_n ret mode start0 start1 start2 start3 start4 margin0 margin1 margin2
 + dwell0 dwell1 dwell2 dwell3 flip0 flip1 flip2 flip3 flip4 flip5 flip6 flip7
-+ c_code0 c_code1 c_code2 c_code3 c_code4 c_crst c_sclk c_sleep ready active suspect lowkeep_controller
++ c_code0 c_code1 c_code2 c_code3 c_code4 c_crst c_sclk c_sleep ready active suspect floor lowkeep_controller
 xbuffer_code0 c_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
 xbuffer_code1 c_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbuffer_code2 c_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
@@ -65,6 +64,7 @@ xbuffer_sleep c_sleep vss vss vdd vdd sleep sky130_fd_sc_hd__buf_2
 cready ready vss 5f
 cactive active vss 5f
 csuspect suspect vss 5f
+cfloor floor vss 5f
 
 * analog blocks in retention; the buffer's own leakage is metered and taken out
 xdac vdd vss code0 code1 code2 code3 code4 knob0 knob1 knob2 vref vknob retention_dac
@@ -76,9 +76,10 @@ xsense vdd vss sclk bank.q0 bank.q1 bank.q2 bank.q3 bank.q4 bank.q5 bank.q6 bank
 cwire_vrail vrail vss 2p
 
 .control
-option klu gmin=1e-18 abstol=1e-18
+option klu gmin=1e-18
+save vdd vrail vref ready suspect i(vsupply) i(vbuffer_meter)
 alter vsupply dc = 0
-tran 20u 70m 0 20u
+tran 20u 70m 0 200u
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_from = t_ready + 2m
 let t_to = t_ready + 18m

@@ -1,18 +1,17 @@
 `timescale 1us / 1ps
 
-// Co-simulated part of the retention testbench: the 1.024 kHz tick, the controller's RTL, and a host that
-// writes the array at full supply, requests retention, wakes the array and reads it back.
-// d_cosim maps ports in declaration order, vectors MSB first.
-// Every output changes on a tick edge, which the deck also makes an analog breakpoint: an output between
-// breakpoints is found only after the analog step has passed it, and the co-simulator cannot step back.
+// The host runs as gates in the deck, synthesised with the controller from this source, so that ngspice can back
+// its events up when it rejects a time point. Row accesses run in bursts of a fast access clock, whose ring
+// oscillator in the deck runs only while BURST is high, so that an idle tick costs no event.
 module retention_host (
+    input  logic        clk,
+    input  logic        aclk,
     input  logic        rst_n,
     input  logic [4:0]  settle,
     input  logic [2:0]  margin,
     input  logic [3:0]  dwell,
     input  logic [7:0]  flip,
     input  logic        dout,
-    output logic        clk,
     output logic [4:0]  code,
     output logic        crst,
     output logic        sclk,
@@ -24,124 +23,227 @@ module retention_host (
     output logic [15:0] wl,
     output logic [15:0] csel,
     output logic [15:0] din,
+    output logic        burst,
     output logic        ret,
     output logic        ready,
     output logic        suspect,
+    output logic        floor,
     output logic        done,
     output logic [1:0]  settled,
     output logic [3:0]  first_count,
     output logic [9:0]  errors
 );
 
-  parameter real HALF_TICK = 488.28125;
-  parameter int HOLD_TICKS = 8;
+  localparam logic [3:0] HOLD_TICKS = 4'd8;
 
   logic mode;
   logic [4:0] start;
 
-  initial clk = 1'b0;
-  always #(HALF_TICK) clk = ~clk;
-
   lowkeep_controller controller (
       .clk, .rst_n, .ret, .mode, .start, .margin, .dwell, .flip,
-      .code, .crst, .sclk, .sleep, .ready, .active, .suspect
+      .code, .crst, .sclk, .sleep, .ready, .active, .suspect, .floor
   );
 
-  // largest count at the first strobe after each entry
-  logic first_seen;
-  always @(posedge clk) begin
-    if (controller.phase == controller.REFRESH) first_seen <= 1'b0;
-    else if (controller.phase == controller.DWELLING && controller.strobe && !first_seen) begin
-      first_seen <= 1'b1;
-      if (controller.count > first_count) first_count <= controller.count;
+  // sequence on the tick
+  typedef enum logic [2:0] {
+    BOOT,
+    WRITING,
+    ENTERING,
+    HOLDING,
+    WAKING,
+    READING,
+    FINISHED
+  } step_t;
+
+  step_t step;
+  logic inverse;
+  logic [3:0] row;
+  logic [3:0] ticks;
+  logic request;
+  logic reading;
+  logic acknowledge;
+  logic [1:0] acknowledge_sync;
+  logic ready_seen;
+
+  // largest count at the first strobe after each rewrite of the canaries
+  logic armed;
+  logic crst_seen;
+  logic [4:0] armed_code;
+  logic [3:0] count;
+
+  always_comb begin
+    count = 4'd0;
+    for (int i = 0; i < 8; i++) count = count + {3'd0, flip[i]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step             <= BOOT;
+      inverse          <= 1'b0;
+      row              <= '0;
+      ticks            <= '0;
+      request          <= 1'b0;
+      reading          <= 1'b0;
+      acknowledge_sync <= '0;
+      ready_seen       <= 1'b0;
+      ret              <= 1'b0;
+      mode             <= 1'b0;
+      start            <= 5'd31;
+      done             <= 1'b0;
+      settled          <= '0;
+      first_count      <= '0;
+      armed            <= 1'b0;
+      crst_seen        <= 1'b0;
+      armed_code       <= '0;
+    end else begin
+      acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+
+      // the controller answers the first strobe with a new code, a rewrite or READY
+      crst_seen <= crst;
+      if (armed && (code != armed_code || ready || (crst && !crst_seen))) begin
+        if (count > first_count) first_count <= count;
+        armed      <= crst;
+        armed_code <= code;
+      end else if (crst) begin
+        armed      <= 1'b1;
+        armed_code <= code;
+      end
+
+      case (step)
+        BOOT: begin
+          if (active) ticks <= ticks + 4'd1;
+          if (ticks == 4'd2) begin
+            step    <= WRITING;
+            row     <= '0;
+            reading <= 1'b0;
+          end
+        end
+
+        WRITING, READING: begin
+          // four-phase handshake with the burst engine, one row a request
+          if (!request && !acknowledge_sync[1]) request <= 1'b1;
+          else if (request && acknowledge_sync[1]) begin
+            request <= 1'b0;
+            row     <= row + 4'd1;
+            if (row == 4'd15 && step == WRITING) begin
+              // search from four codes above the settle point, then hold mode at the settled code
+              step  <= ENTERING;
+              ret   <= 1'b1;
+              mode  <= inverse;
+              start <= inverse ? code : ((settle > 5'd27) ? 5'd31 : settle + 5'd4);
+            end else if (row == 4'd15) begin
+              if (inverse) step <= FINISHED;
+              else step <= WRITING;
+              inverse <= 1'b1;
+              reading <= 1'b0;
+              done    <= inverse;
+            end
+          end
+        end
+
+        ENTERING: begin
+          ticks <= '0;
+          if (ready) begin
+            step    <= HOLDING;
+            settled <= settled + 2'd1;
+          end
+        end
+
+        HOLDING: begin
+          ticks <= ticks + 4'd1;
+          if (ticks == HOLD_TICKS - 4'd1) begin
+            step  <= WAKING;
+            ret   <= 1'b0;
+            ticks <= '0;
+          end
+        end
+
+        WAKING: begin
+          if (active) ticks <= ticks + 4'd1;
+          if (ticks == 4'd2 && !acknowledge_sync[1]) begin
+            step    <= READING;
+            row     <= '0;
+            reading <= 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
     end
   end
 
-  task automatic edges(input int count);
-    repeat (count) @(clk);
-  endtask
+  // burst engine on the access clock: one row written or read, a step a cycle
+  logic [1:0] request_sync;
+  logic busy;
+  logic [5:0] phase;
+  logic [15:0] pattern;
+  logic [3:0] column;
 
-  task automatic write_row(input int row, input logic [15:0] data);
-    din = data;
-    edges(1);
-    we = 1'b1;
-    wl[row] = 1'b1;
-    edges(1);
-    wl[row] = 1'b0;
-    edges(1);
-    we = 1'b0;
-    edges(1);
-  endtask
+  assign pattern = {8{row[0] ? 2'b01 : 2'b10}} ^ {16{inverse}};
+  assign column = phase[4:1] - 4'd1;
+  assign burst = request | busy | acknowledge;
 
-  // one precharge and one wordline pulse a row, one column a strobe
-  task automatic read_row(input int row, input logic [15:0] expected);
-    pre_n = 1'b0;
-    edges(1);
-    pre_n = 1'b1;
-    edges(1);
-    wl[row] = 1'b1;
-    csel[0] = 1'b1;
-    edges(1);
-    for (int column = 0; column < 16; column++) begin
-      sae = 1'b1;
-      edges(1);
-      if (dout !== expected[column]) errors = errors + 10'd1;
-      sae = 1'b0;
-      csel[column] = 1'b0;
-      if (column < 15) csel[column+1] = 1'b1;
-      else wl[row] = 1'b0;
-      edges(1);
+  always_ff @(posedge aclk or negedge rst_n) begin
+    if (!rst_n) begin
+      request_sync <= '0;
+      busy         <= 1'b0;
+      acknowledge  <= 1'b0;
+      phase        <= '0;
+      pre_n        <= 1'b0;
+      we           <= 1'b0;
+      sae          <= 1'b0;
+      wl           <= '0;
+      csel         <= '0;
+      din          <= '0;
+      errors       <= '0;
+    end else begin
+      request_sync <= {request_sync[0], request};
+      if (!busy && !acknowledge && request_sync[1]) begin
+        busy  <= 1'b1;
+        phase <= '0;
+      end else if (!busy && acknowledge && !request_sync[1]) begin
+        acknowledge <= 1'b0;
+      end else if (busy && !reading) begin
+        // precharge off and data up, word line with the write, word line off, write off and precharge on
+        phase <= phase + 6'd1;
+        case (phase)
+          6'd0: begin
+            pre_n <= 1'b1;
+            din   <= pattern;
+          end
+          6'd1: begin
+            we <= 1'b1;
+            wl <= 16'd1 << row;
+          end
+          6'd2: wl <= '0;
+          default: begin
+            we          <= 1'b0;
+            pre_n       <= 1'b0;
+            busy        <= 1'b0;
+            acknowledge <= 1'b1;
+          end
+        endcase
+      end else if (busy) begin
+        // one precharge and one word line a row, then a strobe a column
+        phase <= phase + 6'd1;
+        if (phase == 6'd0) pre_n <= 1'b1;
+        else if (phase == 6'd1) begin
+          wl   <= 16'd1 << row;
+          csel <= 16'd1;
+        end else if (!phase[0]) sae <= 1'b1;
+        else begin
+          sae <= 1'b0;
+          if (dout != pattern[column]) errors <= errors + 10'd1;
+          csel <= csel << 1;
+          if (column == 4'd15) begin
+            wl          <= '0;
+            pre_n       <= 1'b0;
+            busy        <= 1'b0;
+            acknowledge <= 1'b1;
+          end
+        end
+      end
     end
-  endtask
-
-  function automatic logic [15:0] pattern(input int row, input logic inverse);
-    return {8{(row % 2 == 0) ? 2'b10 : 2'b01}} ^ {16{inverse}};
-  endfunction
-
-  task automatic retention(input logic hold, input logic [4:0] first);
-    mode = hold;
-    start = first;
-    ret = 1'b1;
-    wait (ready);
-    settled = settled + 2'd1;
-    repeat (HOLD_TICKS) @(posedge clk);
-    ret = 1'b0;
-    wait (active);
-    edges(2);
-  endtask
-
-  initial begin
-    pre_n = 1'b0;
-    we = 1'b0;
-    sae = 1'b0;
-    wl = '0;
-    csel = '0;
-    din = '0;
-    ret = 1'b0;
-    mode = 1'b0;
-    start = 5'd31;
-    done = 1'b0;
-    settled = '0;
-    first_count = '0;
-    first_seen = 1'b1;
-    errors = '0;
-
-    wait (rst_n);
-    wait (active);
-    edges(2);
-
-    // checkerboard, search from four codes above the settle point
-    for (int row = 0; row < 16; row++) write_row(row, pattern(row, 1'b0));
-    retention(1'b0, (settle > 5'd27) ? 5'd31 : settle + 5'd4);
-    for (int row = 0; row < 16; row++) read_row(row, pattern(row, 1'b0));
-
-    // inverse, hold mode at the code the search settled on
-    for (int row = 0; row < 16; row++) write_row(row, pattern(row, 1'b1));
-    retention(1'b1, code);
-    for (int row = 0; row < 16; row++) read_row(row, pattern(row, 1'b1));
-
-    pre_n = 1'b0;
-    done = 1'b1;
   end
 
 endmodule

@@ -31,11 +31,8 @@ end
 let trip_rail = ($low + $high)/2
 echo "trip_rail = $&trip_rail"
 let supply = v(vdd)
-let trip_result = vector(5)
-let trip_result[0] = trip_rail
-let trip_result[1] = supply
-let trip_result[2] = 1*(v(margin0) gt supply/2) + 2*(v(margin1) gt supply/2) + 4*(v(margin2) gt supply/2)
-let trip_result[3] = 1*(v(dwell0) gt supply/2) + 2*(v(dwell1) gt supply/2) + 4*(v(dwell2) gt supply/2) + 8*(v(dwell3) gt supply/2)
-let trip_result[4] = 1*(v(knob0) gt supply/2) + 2*(v(knob1) gt supply/2) + 4*(v(knob2) gt supply/2)
-write trip.raw trip_result
+let margin_code = 1*(v(margin0) gt supply/2) + 2*(v(margin1) gt supply/2) + 4*(v(margin2) gt supply/2)
+let dwell_code = 1*(v(dwell0) gt supply/2) + 2*(v(dwell1) gt supply/2) + 4*(v(dwell2) gt supply/2) + 8*(v(dwell3) gt supply/2)
+let knob_code = 1*(v(knob0) gt supply/2) + 2*(v(knob1) gt supply/2) + 4*(v(knob2) gt supply/2)
+echo "$&trip_rail $&supply $&margin_code $&dwell_code $&knob_code" > trip.txt
 .endc

@@ -3,10 +3,12 @@
 // The retention host's error count against a behavioural array with bits flipped on purpose.
 module host_tb;
 
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic [7:0] flip;
   logic dout = 1'b0;
-  logic clk, crst, sclk, sleep, active, pre_n, we, sae, ret, ready, suspect, done;
+  logic clk = 1'b0;
+  logic aclk = 1'b1;
+  logic crst, sclk, sleep, active, pre_n, we, sae, burst, ret, ready, suspect, floor, done;
   logic [4:0] code;
   logic [15:0] wl, csel, din;
   logic [1:0] settled;
@@ -15,9 +17,14 @@ module host_tb;
 
   retention_host host (
       .rst_n, .settle(5'd13), .margin(3'd2), .dwell(4'd0), .flip, .dout,
-      .clk, .code, .crst, .sclk, .sleep, .active, .pre_n, .we, .sae, .wl, .csel, .din,
-      .ret, .ready, .suspect, .done, .settled, .first_count, .errors
+      .clk, .aclk, .code, .crst, .sclk, .sleep, .active, .pre_n, .we, .sae, .wl, .csel, .din, .burst,
+      .ret, .ready, .suspect, .floor, .done, .settled, .first_count, .errors
   );
+
+  always #488.28125 clk = ~clk;
+
+  // access clock, a ring that runs while burst is high
+  always @(burst or aclk) aclk <= #0.1 ~(burst & aclk);
 
   // canaries trip below code 11, the array flips the bits listed in upset during each retention
   logic [7:0] flipped = '0;
@@ -26,7 +33,14 @@ module host_tb;
     for (int i = 0; i < 8; i++)
       if (crst) flipped[i] <= 1'b0;
       else if (sleep && code < 11 + (i < 5)) flipped[i] <= 1'b1;
-  always @(posedge sclk) latched <= flipped;
+  // with +flipped every canary reads flipped until the restart that the first count causes
+  logic force_first = 1'b0;
+  int rewrites = 0;
+  always @(posedge crst) begin
+    rewrites <= rewrites + 1;
+    if (rewrites == 1) force_first <= 1'b0;
+  end
+  always @(posedge sclk) latched <= flipped | {8{force_first}};
   assign flip = latched;
 
   logic [15:0] memory[16];
@@ -51,6 +65,8 @@ module host_tb;
 
   int failures = 0;
 
+  bit flipped_start;
+
   task automatic run(input int first, input int second, input string what);
     int expected = first + second;
     for (int p = 0; p < 2; p++)
@@ -58,12 +74,14 @@ module host_tb;
     for (int n = 0; n < first; n++) upset[0][(5 * n) % 16][(3 * n + 1) % 16] = 1'b1;
     for (int n = 0; n < second; n++) upset[1][(7 * n + 2) % 16][(11 * n) % 16] = 1'b1;
     period = 0;
+    force_first = flipped_start;
     rst_n = 1'b0;
     #2000 rst_n = 1'b1;
     wait (done);
-    if (errors != expected || settled != 2) begin
+    if (errors != expected || settled != 2 || first_count != (flipped_start ? 8 : 0)) begin
       failures++;
-      $display("FAIL %s: errors %0d, expected %0d, settled %0d", what, errors, expected, settled);
+      $display("FAIL %s: errors %0d, expected %0d, settled %0d, first count %0d", what, errors, expected, settled,
+               first_count);
     end
   endtask
 
@@ -73,6 +91,7 @@ module host_tb;
     second = 0;
     void'($value$plusargs("first=%d", first));
     void'($value$plusargs("second=%d", second));
+    flipped_start = $test$plusargs("flipped");
     run(first, second, $sformatf("%0d and %0d bits upset", first, second));
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "host testbench failed");

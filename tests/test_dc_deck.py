@@ -13,7 +13,8 @@ xblock vdd vss a y block
 .model to_wire dac_bridge out_low=0 out_high={vdd}
 .model host d_cosim simulation="ivlng" sim_args=["host.vvp"]
 ainputs [y] [d_y] to_logic
-ahost [d_y]
+atick [d_tick] tick_source
+ahost [d_tick d_y]
 + [d_a d_b] host
 aoutputs [d_a d_b] [c_a c_b] to_wire
 rload c_a a 1k
@@ -42,6 +43,24 @@ def test_bridges_become_sources_and_the_control_is_replaced(tmp_path):
     assert "dc vx 0 0.5 0.1" in lines and "tran 1u 1m" not in text
     assert lines[-1] == ".end" and text.count(".control") == 1
     assert lines.index("rload c_a a 1k") > lines.index("vaoutputs_c_b c_b 0 0")
+
+
+def test_malformed_bridge_instance_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK.replace("aoutputs [d_a d_b] [c_a c_b] to_wire", "aoutputs d_a c_a to_wire"))
+    (tmp_path / "sweep.ctl").write_text(".control\nop\n.endc\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.sp"), str(tmp_path / "sweep.ctl"),
+                             str(tmp_path / "out.sp")], capture_output=True, text=True)
+    assert result.returncode != 0 and "aoutputs" in result.stderr
+
+
+def test_drop_removes_an_instance_and_an_unknown_one_fails(tmp_path):
+    result, text = derive(tmp_path, "top=1", "drop:xlogic=1")
+    assert result.returncode != 0 and "xlogic" in result.stderr
+    (tmp_path / "run.sp").write_text(DECK.replace("rload c_a a 1k", "rload c_a a 1k\nxlogic d_a d_b logic"))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "run.sp"), str(tmp_path / "sweep.ctl"),
+                             str(tmp_path / "out.sp"), "top=1", "drop:xlogic=1"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "xlogic" not in (tmp_path / "out.sp").read_text() and "rload c_a a 1k" in (tmp_path / "out.sp").read_text()
 
 
 def test_tie_and_off(tmp_path):

@@ -12,3 +12,6 @@ Fix
 ---
 
 The retention deck lists every bus MSB first, and a short test deck was used to check the order.
+
+The logic no longer runs in d_cosim (cosim_rejected_steps.rst). scripts/xspice_netlist.py names every port bit
+of the gate netlist (code0 for the LSB), and the deck connects them by name.

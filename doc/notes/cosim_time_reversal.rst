@@ -15,3 +15,6 @@ Fix
 Every co-simulated output now changes on a tick edge, the host included, and a pulse source in the deck makes
 every tick edge an analog breakpoint. Its edges last 1 ns, because 1 ps edges beside the bridges' own edges
 made the time step collapse.
+
+A tick from an XSPICE digital source later brought the errors back, and the logic was moved out of d_cosim
+(cosim_rejected_steps.rst).

@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# Controller current in settled retention: the majority trip of the canaries in DC, then the controller as
+# transistors held at the settle point in hold mode, one ngspice after the other.
+set -euo pipefail
+root=$(pwd)
+cd "$SIGNOFF_DIR"
+
+fail() {
+  echo "error: $*"
+  exit 1
+}
+
+check_log() {
+  if grep -qiE "^error:|timestep too small|simulation\(s\) aborted" "$1"; then
+    grep -iE "^error:|timestep too small|simulation\(s\) aborted" "$1" | head -5 | sed "s/^/$2: /"
+    fail "the $2 run failed, see $1"
+  fi
+}
+
+compose() {
+  head -n 1 "$1"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+  tail -n +2 "$1" | grep -vi '^\.include \.\./cells/' | sed -e "s#^\.include \.\./build/#.include $root/build/#I"
+}
+
+# majority trip
+compose "$root/benches/iq_trip.sp" > trip_deck.sp
+/usr/bin/python3 "$root/benches/dc_deck.py" trip_deck.sp "$root/benches/trip.ctl" trip.sp prefix= \
+  || fail "the trip deck could not be derived"
+stdbuf -oL ngspice -b trip.sp > trip.log 2>&1 || fail "the trip search stopped, see trip.log"
+check_log trip.log "trip search"
+[ -s trip.txt ] || fail "the trip search wrote no result, see trip.log"
+read -r trip_rail supply margin dwell knob < trip.txt
+codes=$(awk -v trip="$trip_rail" -v supply="$supply" -v margin="$margin" -f "$root/benches/settle_code.awk") \
+  || fail "$codes"
+read -r trip_code settle_code <<< "$codes"
+echo ".param start=$settle_code" > settle.inc
+
+# settled retention at that code
+compose "$root/benches/iq.sp" > run.sp
+stdbuf -oL ngspice -b run.sp > transient.log 2>&1 || fail "the transient stopped, see transient.log"
+check_log transient.log "transient"
+
+awk -v trip="$trip_rail" -v code="$trip_code" -v settle="$settle_code" -v knob="$knob" -v margin="$margin" 'BEGIN {
+  printf "knob = %d\nmargin = %d\ntrip_mv = %.2f\ntrip_code = %d\nstart = %d\n", knob, margin, 1000 * trip, code, settle }'
+grep -E '^[a-z_]+ = [-0-9.e+]+$' transient.log
