@@ -41,6 +41,10 @@ build/host_tb.vvp: $(RTL) benches/retention_host.sv tests/host_tb.sv
 	mkdir -p build
 	iverilog -g2012 -s host_tb -o $@ $^
 
+# the same testbench around the gates that the whole-circuit decks simulate
+build/host_gates_tb.vvp: build/retention_logic.json tests/host_tb.sv
+	iverilog -g2012 -s host_tb -o $@ build/retention_logic.v $(shell yosys-config --datdir)/simcells.v tests/host_tb.sv
+
 # generated forcing networks of the hold-margin sweeps, committed with their generator
 forcing:
 	$(PYTHON) benches/forcing.py xtop.xarray benches/forcing_top.inc benches/forcing_top_write.inc
@@ -48,13 +52,15 @@ forcing:
 	    --switch benches/forcing_lead_switch --canaries 8
 
 # controller sequences and the retention host's error count
-logic-test: build/controller_tb.vvp build/host_tb.vvp
+logic-test: build/controller_tb.vvp build/host_tb.vvp build/host_gates_tb.vvp
 	vvp -n build/controller_tb.vvp
 	vvp -n build/host_tb.vvp +first=0 +second=0
 	vvp -n build/host_tb.vvp +first=3 +second=0
 	vvp -n build/host_tb.vvp +first=0 +second=5
 	vvp -n build/host_tb.vvp +first=2 +second=7
 	vvp -n build/host_tb.vvp +first=1 +second=1 +flipped
+	vvp -n build/host_gates_tb.vvp +first=2 +second=7
+	vvp -n build/host_gates_tb.vvp +first=1 +second=1 +flipped
 
 pytest:
 	$(PYTHON) -m pytest -q tests
