@@ -72,6 +72,16 @@ xlogic d_tick d_aclk d_rst_n d_settle0 d_settle1 d_settle2 d_settle3 d_settle4 d
 aring [d_burst d_aclk] d_aclk ring_gate
 .model ring_gate d_nand(rise_delay=500n fall_delay=500n)
 
+* every flip line drives the input of a kit cell, as the controller's first gate
+xflip_load0 flip0 vss vss vdd vdd flip_sink0 sky130_fd_sc_hd__inv_1
+xflip_load1 flip1 vss vss vdd vdd flip_sink1 sky130_fd_sc_hd__inv_1
+xflip_load2 flip2 vss vss vdd vdd flip_sink2 sky130_fd_sc_hd__inv_1
+xflip_load3 flip3 vss vss vdd vdd flip_sink3 sky130_fd_sc_hd__inv_1
+xflip_load4 flip4 vss vss vdd vdd flip_sink4 sky130_fd_sc_hd__inv_1
+xflip_load5 flip5 vss vss vdd vdd flip_sink5 sky130_fd_sc_hd__inv_1
+xflip_load6 flip6 vss vss vdd vdd flip_sink6 sky130_fd_sc_hd__inv_1
+xflip_load7 flip7 vss vss vdd vdd flip_sink7 sky130_fd_sc_hd__inv_1
+
 * controller outputs through the kit's buffers
 acontrol [d_code0 d_code1 d_code2 d_code3 d_code4 d_crst d_sclk d_sleep d_active]
 + [c_code0 c_code1 c_code2 c_code3 c_code4 c_crst c_sclk c_sleep c_active] to_wire
