@@ -5,6 +5,9 @@ regulator start-up from a zero rail, entry from full supply and dac steps in ret
 .include ../cells/retention_dac.spice
 .include ../cells/regulator.spice
 .include ../cells/buffer_rest.spice
+.include ../cells/sram_array.spice
+.include ../cells/canary_bank.spice
+.include ../cells/canary_sense.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply ramp over 10 us
@@ -56,6 +59,59 @@ xb31fl e31fl 0 buffer_rest
 xc31fl e31fl 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=500
 i31fl e31fl 0 {iful}
 
+* entry into the top-level rail load at code 16, knob 2, with the controller's sequence
+* code 31 in active mode, start code and crst one tick before each sleep edge, crst falling with sleep
+vtc tc 0 pwl(0 {vdd} 0.5234m {vdd} 0.5244m 0)
+rtc tc tcr 1k
+xbtc0 tcr 0 0 vdd vdd tcode0 sky130_fd_sc_hd__buf_2
+xbtc1 tcr 0 0 vdd vdd tcode1 sky130_fd_sc_hd__buf_2
+xbtc2 tcr 0 0 vdd vdd tcode2 sky130_fd_sc_hd__buf_2
+xbtc3 tcr 0 0 vdd vdd tcode3 sky130_fd_sc_hd__buf_2
+vtr tr 0 pwl(0 0 0.5234m 0 0.5244m {vdd} 1.5m {vdd} 1.501m 0 3m 0 3.001m {vdd} 3.9766m {vdd} 3.9776m 0)
+rtr tr trr 1k
+xbtr trr 0 0 vdd vdd tcrst sky130_fd_sc_hd__buf_2
+xdtop vdd 0 tcode0 tcode1 tcode2 tcode3 hi lo hi lo reftop kntop retention_dac
+xetop vdd 0 reftop etop sleep1 regulator
+
+* array in retention (active low: word lines low, bit lines precharged to the rail), rest of the buffer,
+* canaries with their latches idle, and the wire loads of the top level
+xatop vdd 0 etop lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ tdout sram_array
+xbtop etop 0 buffer_rest
+xctop vdd 0 etop kntop tcrst tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tqb0 tqb1 tqb2 tqb3 tqb4 tqb5 tqb6 tqb7 canary_bank
+xstop vdd 0 lo tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 tqb0 tqb1 tqb2 tqb3 tqb4 tqb5 tqb6 tqb7
++ tflip0 tflip1 tflip2 tflip3 tflip4 tflip5 tflip6 tflip7 canary_sense
+xtflip0 tflip0 0 0 vdd vdd tsink0 sky130_fd_sc_hd__inv_1
+xtflip1 tflip1 0 0 vdd vdd tsink1 sky130_fd_sc_hd__inv_1
+xtflip2 tflip2 0 0 vdd vdd tsink2 sky130_fd_sc_hd__inv_1
+xtflip3 tflip3 0 0 vdd vdd tsink3 sky130_fd_sc_hd__inv_1
+xtflip4 tflip4 0 0 vdd vdd tsink4 sky130_fd_sc_hd__inv_1
+xtflip5 tflip5 0 0 vdd vdd tsink5 sky130_fd_sc_hd__inv_1
+xtflip6 tflip6 0 0 vdd vdd tsink6 sky130_fd_sc_hd__inv_1
+xtflip7 tflip7 0 0 vdd vdd tsink7 sky130_fd_sc_hd__inv_1
+cwire_reftop reftop 0 40f
+cwire_kntop kntop 0 60f
+cwire_etop etop 0 2p
+cwire_tq0 tq0 0 5f
+cwire_tqb0 tqb0 0 5f
+cwire_tq1 tq1 0 5f
+cwire_tqb1 tqb1 0 5f
+cwire_tq2 tq2 0 5f
+cwire_tqb2 tqb2 0 5f
+cwire_tq3 tq3 0 5f
+cwire_tqb3 tqb3 0 5f
+cwire_tq4 tq4 0 5f
+cwire_tqb4 tqb4 0 5f
+cwire_tq5 tq5 0 5f
+cwire_tqb5 tqb5 0 5f
+cwire_tq6 tq6 0 5f
+cwire_tqb6 tqb6 0 5f
+cwire_tq7 tq7 0 5f
+cwire_tqb7 tqb7 0 5f
+
 * code 16 large bleed-only case metered for the regulator's own supply current
 vmeter vdd vdd16 0
 vbuffer_meter e16bl e16blb 0
@@ -100,9 +156,12 @@ xcbl sbl 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=500
 
 .control
 set num_threads=1
+
+* klu halves the run with the array on a rail, and its figures agree with the default solver's within 5 uV
+option klu
 save rail31 rail0 rail31l rail0l refu31 refu0 ref31 ref16 ref0 refs sbs sfs sbl
 + e31bs e31bl e31fs e31fl e16bs e16bl e16fs e16fl e0bs e0bl e0fs e0fl
-+ vmeter#branch vbuffer_meter#branch
++ vmeter#branch vbuffer_meter#branch reftop etop
 tran 1u 5.2m
 
 * start-up settling and ripple
@@ -149,6 +208,22 @@ foreach code 31 16 0
     echo "entry_dip_mv = $&entry_dip_mv"
   end
 end
+
+* the same for the top-level load
+meas tran target1 find v(reftop) at=2.5m
+meas tran rail1 find v(etop) at=2.5m
+meas tran low1 min v(etop) from=1.5m to=3m
+meas tran target2 find v(reftop) at=4.9766m
+meas tran rail2 find v(etop) at=4.9766m
+meas tran low2 min v(etop) from=3.9766m to=5.2m
+let entry_error_mv = (rail1 - target1) * 1000
+echo "entry_error_mv = $&entry_error_mv"
+let entry_error_mv = (rail2 - target2) * 1000
+echo "entry_error_mv = $&entry_error_mv"
+let entry_dip_mv = (target1 - low1) * 1000
+echo "entry_dip_mv = $&entry_dip_mv"
+let entry_dip_mv = (target2 - low2) * 1000
+echo "entry_dip_mv = $&entry_dip_mv"
 
 * regulator supply in settled retention, the buffer's own leakage taken out
 meas tran supply avg vmeter#branch from=2.3m to=2.5m

@@ -19,6 +19,8 @@ While SLEEP is low the regulator holds. The OTA senses the source of a replica f
 
 When SLEEP rises the header turns off and a timer starts (one bias unit into 12 pF). While it runs the OTA still senses the replica, the gate stays where it was, and the follower catches the falling rail at or above VREF at every load. The hold ends 250 to 400 us after the sleep edge, whatever the rail does. The replica's switch then opens, a 0.2 pF capacitor holds the OTA input, and a second ramp (one unit into 2.5 pF) opens the switch from VRAIL gradually over the next 60 to 120 us. The OTA sees the rail arrive slowly from above and takes it down to VREF, and the replica's load is switched off. No signal from the controller and no comparison of the rail times the hand-over, so it cannot stall.
 
+During the hold the rail rests where the follower's current at the held gate falls to the bleed, the buffer's leakage and the partly conducting entry sink. With bleed only this is 28 to 54 mV above VREF at every corner (scratch deck of the regulator alone, codes 0, 16 and 31, 65 to 550 pF), and 48 mV with the top-level load at tt and code 16. A transient must resolve the hold and the hand-over with gear integration or with steps of a few microseconds, because trapezoidal steps of 30 to 120 us ring on the rail and on the canary nodes and can flip the canaries (regulator_entry_time_step.rst).
+
 The bleed alone discharges 550 pF from VDD too slowly for the hold, so an entry sink speeds the fall. A comparator on the rail and VREF, with a 2:1 mirror, feeds a diode whose mirror of about 750 sinks 4 to 13 uA from the rail while it is more than some 25 mV above VREF. The rail then arrives within about 300 us at every corner and load, about 100 us before the hold ends at ss. An offset of this comparator can only cost current, because the OTA and follower hold the rail against any sink the comparator leaves on. The comparator stays biased in active mode, and a switch on the sink diode holds the sink off while SLEEP is low, so sleep edges do not disturb VREF.
 
 The timer and ramp capacitors are tied to VDD. At power-up with SLEEP high both nodes follow the supply, there is no hold, and the OTA drives the gate up from the rail at its slew rate. At power-up with SLEEP low the timer is held at 0 V, and the replica loop settles within the active period. A one-tick active period (0.977 ms) resets the timer and the ramp within microseconds and regains the replica's working point.
@@ -43,14 +45,14 @@ Benches
 
 The stability bench takes the loop gain as T / (1 - T), where T is the closed-loop response of VRAIL to an AC source in series with VREF. This holds because VREF and VRAIL drive the two sides of the same input pair once the hold has ended, and the bench stops with an error if the operating point has left any regulator holding. It runs codes 0, 16 and 31, each with six loads: buffer_rest alone, buffer_rest with 300 pF of cap_mim_m3_1 (450 to 550 pF in all), and 65 pF alone, each with bleed only and at full load. Full load adds 0.31 uA to buffer_rest (its leakage at 0.72 V, ff and 70 C) or, with 65 pF alone, 1.05 uA for the whole buffer's leakage (0.74 uA at sf plus 0.31 uA). It prints pm_deg and ugf_khz for each case, pm_min_deg, and loop_gain_1hz_db at codes 0 and 31 with buffer_rest alone and bleed only. The three codes share one retention_dac each, which leaves each T exact.
 
-The startup bench ramps VDD from 0 V in 10 us. Its start-up cases have SLEEP high from power-up, at codes 31 and 0, with buffer_rest alone and with 300 pF more, and print settle_us and ripple_mv (peak-to-peak over 2.5 to 3 ms). Its entry cases start with the header on, raise SLEEP at 1.5 ms after a long active period, lower it at 3 ms and raise it again one tick later at 3.977 ms. They run at codes 31, 16 and 0, with 65 pF alone and with buffer_rest and 300 pF, each with bleed only and at full load, and print entry_error_mv (VRAIL − VREF 1 ms after each sleep edge) and entry_dip_mv (VREF 1 ms after the edge less the lowest VRAIL until the next edge, positive below the target). The order is code 31, 16, 0, and within a code 65 pF bleed only, large bleed only, 65 pF full load, large full load, each with the long entry first. Three more regulators step their DAC from code 16 to 17 at 1.5 ms and back at 2.5 ms (65 pF bleed only, 65 pF full load, large bleed only) and print step_overshoot_mv (highest VRAIL above the new target), step_dip_mv (new target less the lowest VRAIL) and step_error_mv. The code 16 large bleed-only entry case is metered and prints supply_na, the regulator's own supply current in settled retention with the buffer's leakage taken out. SLEEP is driven through sky130_fd_sc_hd__buf_2, and each group of cases shares its retention_dac instances, so each VREF carries the input pairs of up to four regulators.
+The startup bench ramps VDD from 0 V in 10 us. Its start-up cases have SLEEP high from power-up, at codes 31 and 0, with buffer_rest alone and with 300 pF more, and print settle_us and ripple_mv (peak-to-peak over 2.5 to 3 ms). Its entry cases start with the header on, raise SLEEP at 1.5 ms after a long active period, lower it at 3 ms and raise it again one tick later at 3.977 ms. They run at codes 31, 16 and 0, with 65 pF alone and with buffer_rest and 300 pF, each with bleed only and at full load, and print entry_error_mv (VRAIL − VREF 1 ms after each sleep edge) and entry_dip_mv (VREF 1 ms after the edge less the lowest VRAIL until the next edge, positive below the target). The order is code 31, 16, 0, and within a code 65 pF bleed only, large bleed only, 65 pF full load, large full load, each with the long entry first. Three more regulators step their DAC from code 16 to 17 at 1.5 ms and back at 2.5 ms (65 pF bleed only, 65 pF full load, large bleed only) and print step_overshoot_mv (highest VRAIL above the new target), step_dip_mv (new target less the lowest VRAIL) and step_error_mv. One more entry case carries the rail load of the top level at code 16 and knob 2, with its own retention_dac. The sram_array is in retention (ACTIVE low, so word lines are low and bit lines are precharged to the rail), and buffer_rest, the canary bank, its latches with SCLK low and FLIP on kit inverters, and the top level's wire loads (2 pF on the rail) complete the load. Its code and CRST follow the controller through kit buffers, with code 31 in active mode, the start code and CRST raised one tick before each sleep edge, and CRST falling with SLEEP. Its entry_error_mv and entry_dip_mv follow those of code 0. The code 16 large bleed-only entry case is metered and prints supply_na, the regulator's own supply current in settled retention with the buffer's leakage taken out. SLEEP is driven through sky130_fd_sc_hd__buf_2, and each group of cases shares its retention_dac instances, so each VREF carries the input pairs of up to four regulators.
 
-The startup bench takes up to 2 min 33 s (fs) and 1.1 GB, and the stability bench about 35 s and 0.85 GB.
+Through signoff the startup bench takes 4 min 37 s (ss) to 5 min 1 s (sf) and 3.0 GB, most of it for the array of the top-level case, and the stability bench about 40 s and 0.85 GB.
 
 Figures
 -------
 
-All figures come from the schematic, in the stability and startup benches run through signoff at each corner.
+All figures come from the schematic, in the stability and startup benches run through signoff at each corner. The startup figures were rerun with the top-level entry case, and the stability figures are those of the same regulator netlist (pm_min_deg 80.4 again at tt).
 
 =================== =============== =============== =============== =============== =============== ========================
 Figure              tt              ss              ff              sf              fs              Case
@@ -60,13 +62,15 @@ pm_deg              80.4 to 115.2   80.9 to 114.2   82.9 to 116.1   87.8 to 116.
 ugf_khz             3.05 to 3.94    2.47 to 3.09    4.06 to 5.16    3.27 to 4.07    3.00 to 3.93    stability, all 18 cases
 loop_gain_1hz_db    67.4            66.5            68.0            66.9            67.6            stability, code 0
 loop_gain_1hz_db    68.0            66.9            68.7            67.8            67.9            stability, code 31
-settle_us           421             521             332             415             395             startup, code 31
-settle_us           237             334             174             239             215             startup, code 0
-settle_us           395             493             315             395             368             startup, code 31, large
-settle_us           218             407             158             216             197             startup, code 0, large
+settle_us           421             521             332             414             395             startup, code 31
+settle_us           237             334             174             237             217             startup, code 0
+settle_us           395             493             315             396             368             startup, code 31, large
+settle_us           217             407             157             212             199             startup, code 0, large
 ripple_mv           < 0.001         < 0.001         < 0.001         < 0.001         < 0.001         startup, all four
-entry_error_mv      −0.21 to −0.08  −0.18 to 0.05   −0.25 to −0.09  −0.23 to −0.08  −0.23 to −0.08  startup, all 24 entries
-entry_dip_mv        0.84            0.75            0.31            0.23            1.24            startup, worst of 24
+entry_error_mv      −0.21 to −0.07  −0.18 to 0.05   −0.25 to −0.09  −0.23 to −0.08  −0.22 to −0.08  startup, all 26 entries
+entry_dip_mv        0.84            0.75            0.31            0.23            1.24            startup, worst of 26
+entry_error_mv      −0.15           −0.05           −0.18           −0.16           −0.16           startup, top-level load, both entries
+entry_dip_mv        0.15            0.13            0.18            0.16            0.16            startup, top-level load, worst of two
 step_overshoot_mv   none            none            none            none            none            startup, all three
 step_dip_mv         0.18            0.15            0.19            0.17            0.20            startup, worst of three
 supply_na           543             450             700             601             608             startup, code 16
