@@ -76,7 +76,7 @@ xsense vdd vss sclk bank.q0 bank.q1 bank.q2 bank.q3 bank.q4 bank.q5 bank.q6 bank
 cwire_vrail vrail vss 2p
 
 .control
-option klu gmin=1e-18
+option klu method=gear gmin=1e-18
 save vdd vrail vref ready suspect i(vsupply) i(vbuffer_meter)
 alter vsupply dc = 0
 tran 20u 70m 0 200u
