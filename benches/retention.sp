@@ -70,7 +70,7 @@ xlogic d_tick d_aclk d_rst_n d_settle0 d_settle1 d_settle2 d_settle3 d_settle4 d
 
 * access clock, a ring of one gate that runs only while the host asks for a burst
 aring [d_burst d_aclk] d_aclk ring_gate
-.model ring_gate d_nand(rise_delay=500n fall_delay=500n)
+.model ring_gate d_nand(rise_delay=1u fall_delay=1u)
 
 * every flip line drives the input of a kit cell, as the controller's first gate
 xflip_load0 flip0 vss vss vdd vdd flip_sink0 sky130_fd_sc_hd__inv_1

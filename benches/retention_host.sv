@@ -175,13 +175,25 @@ module retention_host (
   // burst engine on the access clock: one row written or read, a step a cycle
   logic [1:0] request_sync;
   logic busy;
-  logic [5:0] phase;
+  logic [4:0] phase;
   logic [15:0] pattern;
   logic [3:0] column;
+  logic strobing;
+  logic strobe_rise;
+  logic strobe_fall;
 
   assign pattern = {8{row[0] ? 2'b01 : 2'b10}} ^ {16{inverse}};
-  assign column = phase[4:1] - 4'd1;
+  assign column = phase[3:0] - 4'd2;
   assign burst = request | busy | acknowledge;
+
+  // a strobe rises on each falling edge while strobing and falls on the next rising edge, so that every edge of
+  // the access clock does work; each edge is an event that costs the analog solver time points
+  assign sae = strobe_rise ^ strobe_fall;
+
+  always_ff @(negedge aclk or negedge rst_n) begin
+    if (!rst_n) strobe_rise <= 1'b0;
+    else if (strobing) strobe_rise <= ~strobe_fall;
+  end
 
   always_ff @(posedge aclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -191,13 +203,15 @@ module retention_host (
       phase        <= '0;
       pre_n        <= 1'b0;
       we           <= 1'b0;
-      sae          <= 1'b0;
+      strobing     <= 1'b0;
+      strobe_fall  <= 1'b0;
       wl           <= '0;
       csel         <= '0;
       din          <= '0;
       errors       <= '0;
     end else begin
       request_sync <= {request_sync[0], request};
+      strobe_fall  <= strobe_rise;
       if (!busy && !acknowledge && request_sync[1]) begin
         busy  <= 1'b1;
         phase <= '0;
@@ -205,17 +219,17 @@ module retention_host (
         acknowledge <= 1'b0;
       end else if (busy && !reading) begin
         // precharge off and data up, word line with the write, word line off, write off and precharge on
-        phase <= phase + 6'd1;
+        phase <= phase + 5'd1;
         case (phase)
-          6'd0: begin
+          5'd0: begin
             pre_n <= 1'b1;
             din   <= pattern;
           end
-          6'd1: begin
+          5'd1: begin
             we <= 1'b1;
             wl <= 16'd1 << row;
           end
-          6'd2: wl <= '0;
+          5'd2: wl <= '0;
           default: begin
             we          <= 1'b0;
             pre_n       <= 1'b0;
@@ -224,20 +238,21 @@ module retention_host (
           end
         endcase
       end else if (busy) begin
-        // one precharge and one word line a row, then a strobe a column
-        phase <= phase + 6'd1;
-        if (phase == 6'd0) pre_n <= 1'b1;
-        else if (phase == 6'd1) begin
-          wl   <= 16'd1 << row;
-          csel <= 16'd1;
-        end else if (!phase[0]) sae <= 1'b1;
-        else begin
-          sae <= 1'b0;
+        // one precharge and one word line a row, then a strobe a column: the column is selected on a rising edge,
+        // strobed on the falling edge and read on the next rising edge, where the next column is selected
+        phase <= phase + 5'd1;
+        if (phase == 5'd0) pre_n <= 1'b1;
+        else if (phase == 5'd1) begin
+          wl       <= 16'd1 << row;
+          csel     <= 16'd1;
+          strobing <= 1'b1;
+        end else begin
           if (dout != pattern[column]) errors <= errors + 10'd1;
           csel <= csel << 1;
           if (column == 4'd15) begin
             wl          <= '0;
             pre_n       <= 1'b0;
+            strobing    <= 1'b0;
             busy        <= 1'b0;
             acknowledge <= 1'b1;
           end

@@ -14,7 +14,7 @@ import sys
 
 GATES = {"$_NOT_": "inverter", "$_BUF_": "buffer", "$_AND_": "and", "$_NAND_": "nand", "$_OR_": "or", "$_NOR_": "nor",
          "$_XOR_": "xor", "$_XNOR_": "xnor"}
-FLOPS = {"$_DFF_P_": None, "$_DFF_PN0_": "reset", "$_DFF_PN1_": "set"}
+FLOPS = {"$_DFF_P_": None, "$_DFF_PN0_": "reset", "$_DFF_PN1_": "set", "$_DFF_NN0_": "reset"}
 DELAY = "1n"
 
 
@@ -75,7 +75,13 @@ def convert(design, source):
                     reset_pin = inverted[source_net]
                 else:
                     set_pin = inverted[source_net]
-            lines.append(f"a{index} {net(pins['D'])} {net(pins['C'])} {set_pin} {reset_pin} {net(pins['Q'])} NULL lk_dff")
+            clock = net(pins["C"])
+            if kind.startswith("$_DFF_N"):
+                if clock not in inverted:
+                    inverted[clock] = f"{clock}_falling"
+                    lines.append(f"a{index}_c {clock} {inverted[clock]} lk_inverter")
+                clock = inverted[clock]
+            lines.append(f"a{index} {net(pins['D'])} {clock} {set_pin} {reset_pin} {net(pins['Q'])} NULL lk_dff")
         else:
             raise ValueError(f"cell {cell} is a {kind}, which has no XSPICE primitive here")
     lines += [f".model lk_{model} d_{model}(rise_delay={DELAY} fall_delay={DELAY})" for model in sorted(set(GATES.values()))]

@@ -15,8 +15,9 @@ DESIGN = {"modules": {"top": {
         "$inv": {"type": "$_NOT_", "connections": {"A": [4], "Y": [7]}},
         "$and": {"type": "$_NAND_", "connections": {"A": [4], "B": [7], "Y": [8]}},
         "$ff0": {"type": "$_DFF_PN0_", "connections": {"C": [2], "D": [7], "R": [3], "Q": [5]}},
-        "$ff1": {"type": "$_DFF_PN1_", "connections": {"C": [2], "D": [8], "R": [3], "Q": [6]}}},
-    "netnames": {"inner": {"bits": [7, 8]}}}}}
+        "$ff1": {"type": "$_DFF_PN1_", "connections": {"C": [2], "D": [8], "R": [3], "Q": [6]}},
+        "$ff2": {"type": "$_DFF_NN0_", "connections": {"C": [2], "D": [4], "R": [3], "Q": [9]}}},
+    "netnames": {"inner": {"bits": [7, 8, 9]}}}}}
 
 
 def convert(tmp_path, design):
@@ -37,6 +38,9 @@ def test_ports_gates_and_flops(tmp_path):
     assert any(line.endswith("n_inner_0 clk NULL rst_n_active q0 NULL lk_dff") for line in lines)
     assert any(line.endswith("n_inner_1 clk rst_n_active NULL q1 NULL lk_dff") for line in lines)
     assert sum(line.endswith("rst_n rst_n_active lk_inverter") for line in lines) == 1
+    # a falling-edge flop takes an inverted copy of its clock
+    assert any(line.endswith("clk clk_falling lk_inverter") for line in lines)
+    assert any(line.endswith("d clk_falling NULL rst_n_active n_inner_2 NULL lk_dff") for line in lines)
     assert "acopy_copy q0 copy lk_buffer" in lines and "acopy_high lk_one high lk_buffer" in lines
     assert lines[-1] == ".ends top"
 
