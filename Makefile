@@ -49,7 +49,7 @@ build/host_gates_tb.vvp: build/retention_logic.json tests/host_tb.sv
 forcing:
 	$(PYTHON) benches/forcing.py xtop.xarray benches/forcing_top.inc benches/forcing_top_write.inc
 	$(PYTHON) benches/forcing.py xarray benches/forcing_lead.inc benches/forcing_lead_write.inc \
-	    --switch benches/forcing_lead_switch --canaries 8
+	    --switch benches/forcing_lead_switch
 
 # controller sequences and the retention host's error count
 logic-test: build/controller_tb.vvp build/host_tb.vvp build/host_gates_tb.vvp
@@ -71,6 +71,11 @@ retention: build
 
 signoff: build
 	signoff run signoff/lowkeep.toml -j $(JOBS)
+
+# block benches at the crossings of the specification's ranges, outside CI, on three cores
+.PHONY: crossings
+crossings:
+	bash scripts/crossings.sh
 
 test: build logic-test pytest signoff
 	@echo "Open items (signoff/pending):"

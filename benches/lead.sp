@@ -1,7 +1,7 @@
 Lowkeep lead: majority canary trip against the worst array cell's retention voltage
 .param vdd=1.8
 .param knob=2
-.param rq=1e15 rqb=1e15
+.param rq=1 rqb=1e15
 .include ../cells/retention_dac.spice
 .include ../cells/sram_array.spice
 .include ../cells/canary_bank.spice
@@ -10,11 +10,15 @@ Lowkeep lead: majority canary trip against the worst array cell's retention volt
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* rail stepped in dc through the header's on resistance
+* array rail through the header's on resistance
 vrail rail_source 0 dc 0.6
 rrail rail_source vrail 1
 vforce_q force_q 0 dc 0
 vforce_qb force_qb 0 dc 0
+
+* canary rail of its own, so that no canary fold can throw an array cell
+vcanary canary_source 0 dc 0.9
+rcanary canary_source canary_rail 1
 
 * code pins low, knob pins from the knob setting
 rcode0 code0 vss 1k
@@ -91,9 +95,11 @@ rtie_din14 din14 vss 1k
 rtie_din15 din15 vss 1k
 cdout dout vss 5f
 
-* canaries in retention, crst low
-xcanary vdd vss vrail vknob crst canary0.q canary1.q canary2.q canary3.q canary4.q canary5.q canary6.q canary7.q canary0.qb canary1.qb canary2.qb canary3.qb canary4.qb canary5.qb canary6.qb canary7.qb canary_bank
+* canaries in retention, crst low, every canary from its q = 1 state
+xcanary vdd vss canary_rail vknob crst q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 canary_bank
 rcrst crst vss 1k
+.nodeset v(q0)=0.9 v(q1)=0.9 v(q2)=0.9 v(q3)=0.9 v(q4)=0.9 v(q5)=0.9 v(q6)=0.9 v(q7)=0.9
+.nodeset v(qb0)=0 v(qb1)=0 v(qb2)=0 v(qb3)=0 v(qb4)=0 v(qb5)=0 v(qb6)=0 v(qb7)=0
 
 .control
 option klu gmin=1e-18 abstol=1e-18 itl1=1000 itl2=1000
@@ -101,25 +107,71 @@ set wr_singlescale
 set wr_vecnames
 .include forcing_lead_write.inc
 
-* storage-node sweeps of every cell and canary at each rail, forced a quarter of the rail beyond both ends so
-* that the two curves of a canary whose q = 1 state has gone still cross the diagonal
-foreach rail 0.10 0.15 0.20 0.30 0.45 0.60
+* majority trip by bisection of operating points on the canary rail, array held with q forced low
+set low = 0.05
+set high = 0.9
+repeat 8
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vcanary dc = $middle
+  destroy all
+  op
+  let flipped = (v(qb0) gt v(q0)) + (v(qb1) gt v(q1)) + (v(qb2) gt v(q2)) + (v(qb3) gt v(q3)) + (v(qb4) gt v(q4)) + (v(qb5) gt v(q5)) + (v(qb6) gt v(q6)) + (v(qb7) gt v(q7))
+  if flipped > 4.5
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+let trip = ($low + $high)/2
+let supply = v(vdd)
+let step = supply/120
+let knob_code = 1*(v(knob0) gt supply/2) + 2*(v(knob1) gt supply/2) + 4*(v(knob2) gt supply/2)
+echo "knob = $&knob_code"
+echo "$low $high 0.05 0.9" > trip.txt
+echo "$&step" > step.txt
+
+* margins at the trip plus one step and on three rails below the trip, where the retention voltages lie when the
+* lead is small, each side over every rail before the network switches, because a switch alters 512 resistors.
+* every sweep starts with the forced node high, because at ss and 0 c the operating point with it low, where
+* femtoamperes pull the free node up, can fail every stepping method and end in a transient one of minutes.
+let hold = trip + step
+let first = trip - 0.08
+let second = trip - 0.16
+let third = trip - 0.26
+if second < 0.1
+  let second = 0.1
+end
+if third < 0.05
+  let third = 0.05
+end
+set rails = ( "$&hold" "$&first" "$&second" "$&third" )
+destroy all
+alter vcanary dc = 0.9
+foreach rail $rails
   alter vrail dc = $rail
-  let low = -0.25*$rail
-  let high = 1.25*$rail
-  let increment = $rail/16
+  let low = -0.05*$rail
+  let high = 1.05*$rail
+  let increment = -$rail/14
   set low = "$&low"
   set high = "$&high"
   set increment = "$&increment"
-.include forcing_lead_switch_q.inc
-  dc vforce_q $low $high $increment
-  wrdata vtc_q_$rail $recorded_qb
-.include forcing_lead_switch_qb.inc
-  dc vforce_qb $low $high $increment
-  wrdata vtc_qb_$rail $recorded_q
+  dc vforce_q $high $low $increment
+  wrdata vtc_q_$rail v(rail_source) $recorded_qb
+  destroy all
 end
-let supply = v(vdd)[0]
-let step = supply/120
-echo "$&step" > step.txt
+.include forcing_lead_switch_qb.inc
+foreach rail $rails
+  alter vrail dc = $rail
+  let low = -0.05*$rail
+  let high = 1.05*$rail
+  let increment = -$rail/14
+  set low = "$&low"
+  set high = "$&high"
+  set increment = "$&increment"
+  dc vforce_qb $high $low $increment
+  wrdata vtc_qb_$rail v(rail_source) $recorded_q
+  destroy all
+end
 .endc
 .end

@@ -193,3 +193,55 @@ for a missing, empty or garbled file, for files that do not list the same
 cells, for a state with no margin at any rail, and for a run in which no
 state crosses zero. The tests in ``tests/test_butterfly.py`` use step
 inverters with hand-computed squares.
+
+Lead bench
+----------
+
+The ``lead`` bench (``benches/lead.sp`` with ``benches/lead.py``) compares the majority canary trip with the
+worst data retention voltage (DRV) of the 256 array cells, for one mismatch sample at one corner. The canary bank
+and the array have rails of their own, so that a canary that loses its state cannot throw an array cell.
+
+The majority trip is found by a bisection of eight operating points on the canary rail between 0.05 V and 0.9 V.
+Each operating point starts from a ``.nodeset`` of every canary in its q = 1 state on the bank's ports, and the
+trip is the rail at which five or more of the eight canaries have flipped, to within 1.7 mV. Meanwhile the array
+is held with every ``q`` forced to 0 V, which makes its part of each operating point trivial. A trip at either end
+of the search is an error.
+
+The array's hold margins are then taken from forced-node sweeps, as described above, with the canaries held at
+0.9 V. The rails are the trip plus one DAC step (the supply over 120), where the smallest margin is printed as
+``hold_margin_mv``, and the trip less 80, 160 and 260 mV (not below 0.1 V and 0.05 V for the last two). The forced
+node runs from -0.05 to 1.05 times the rail in steps of a fourteenth of the rail. Every sweep starts with the
+forced node high (see doc/notes/lead_low_rail_op.rst). All rails of one side are swept before the forcing network
+switches to the other side, because a switch alters 512 resistors. The DRV of each cell and state is the rail at
+which its margin crosses zero, interpolated between the bracketing rails, and ``drv_worst_mv`` is the highest of
+them.
+
+.. list-table:: Figures of the lead bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - knob
+     - knob setting of the canaries, read from the knob pins
+   * - majority_trip_mv
+     - rail at which five of the eight canaries have flipped
+   * - drv_worst_mv, drv_q1_worst_mv, drv_q0_worst_mv
+     - highest DRV over all cells and states, and over each state
+   * - drv_worst_row, drv_worst_column, drv_worst_state
+     - array position and state of the highest DRV
+   * - hold_rail_mv, hold_margin_mv
+     - the trip plus one step, and the smallest margin of any cell there
+   * - lead_mv, lead_steps
+     - majority trip less the worst DRV, in millivolts and in DAC steps
+
+The bench runs at ``gmin`` = 1e-18 S and ``abstol`` = 1e-18 A. Under the kit's compatibility mode
+(``ngbehavior=hsa``, which signoff sets) each forced point of the full array takes about 70 Newton iterations,
+five times as many as without it, so the number of rails and points is kept small. Every cell must have a positive
+margin at the highest rail, otherwise ``lead.py`` exits with an error. Where no cell loses a state on the grid, every
+retention voltage lies below the lowest rail, which is then printed as ``drv_worst_mv`` with ``drv_below_grid`` = 1,
+so that ``lead_mv`` is a lower bound (ss sample 8 of the lead run at ss: trip 506.5 mV, lowest rail 246.5 mV, lead
+at least 260 mV).
+
+Run time through signoff, eight samples at once beside other runs on eight cores: 4.6 minutes at tt and 14.5
+minutes at ss, where one sample (ss sample 2) spent about 11 minutes, most of it in repeated gmin stepping of its
+sweeps at the lowest rail (0.19 V). The target of 5 minutes a run at the slowest corner is not met at ss.

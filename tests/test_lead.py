@@ -3,64 +3,68 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sweeps import run_script, step, write_sweep
+from sweeps import run_script, step
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "lead.py"
-# the ideal curves stay inside the butterfly's window only while a canary's shift is below the rail
-RAILS = ["0.25", "0.30", "0.35", "0.40", "0.45", "0.50", "0.55", "0.60"]
+GRID = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
+TRIP = 0.39
+STEP = 0.015
 
 
-def write_rail(folder, word, nodes):
+def write_file(path, rails, nodes, side):
     """nodes: (label, shift). Inverters switch at half the rail; the q = 0 lobe is rail/2 - shift and the q = 1
     lobe rail/2 + shift, so a positive shift loses q = 0 at a rail of 2 shift and a negative one loses q = 1."""
-    rail = float(word)
-    forced = np.linspace(-rail, 2 * rail, 6001)
-    q_columns = [(f"{label}.qb", step(forced, rail / 2, rail)) for label, _ in nodes]
-    qb_columns = [(f"{label}.q", step(forced - shift, rail / 2, rail) + shift) for label, shift in nodes]
-    write_sweep(folder / f"vtc_q_{word}", forced, q_columns)
-    write_sweep(folder / f"vtc_qb_{word}", forced, qb_columns)
+    recorded = "qb" if side == "q" else "q"
+    rows = [" ".join(["v-sweep", "v(rail_source)"] + [f"v({label}.{recorded})" for label, _ in nodes])]
+    for rail in rails:
+        forced = np.linspace(-rail, 2 * rail, 3001)
+        if side == "q":
+            curves = [step(forced, rail / 2, rail) for _ in nodes]
+        else:
+            curves = [step(forced - shift, rail / 2, rail) + shift for _, shift in nodes]
+        for index, value in enumerate(forced):
+            rows.append(" ".join(f"{number:.9e}" for number in [value, rail] + [curve[index] for curve in curves]))
+    path.write_text("\n".join(rows) + "\n")
 
 
-TRIPS = [0.43, 0.41, 0.42, 0.40, 0.38, 0.39, 0.37, 0.36]
-
-
-def make_run(folder, cells, trips=TRIPS, rails=RAILS, step_text="0.015"):
-    """cells: (label, shift) with the cell's retention voltage at 2 |shift|; trips: canary trips in volts."""
-    (folder / "step.txt").write_text(step_text + "\n")
-    nodes = list(cells) + [(f"canary{index}", -trip / 2) for index, trip in enumerate(trips)]
-    for word in rails:
-        write_rail(folder, word, nodes)
+def make_run(folder, cells, trip=TRIP, grid=GRID, hold=None, bracket=None):
+    (folder / "step.txt").write_text(f"{STEP}\n")
+    low, high = bracket or (trip - 0.0004, trip + 0.0004)
+    (folder / "trip.txt").write_text(f"{low} {high} 0.05 0.9\n")
+    for side in ("q", "qb"):
+        write_file(folder / f"vtc_{side}_hold", [trip + STEP if hold is None else hold], cells, side)
+        write_file(folder / f"vtc_{side}_{grid[0]}", grid[:1], cells, side)
+        write_file(folder / f"vtc_{side}_grid", grid[1:], cells, side)
 
 
 def run(folder):
     return run_script(SCRIPT, [folder])
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_worst_cell_and_fifth_canary_in_either_order(tmp_path, order):
-    cells = [("xarray.xcell_0_0", 0.05), ("xarray.xcell_5_9", 0.13)]
-    make_run(tmp_path, cells[::-1] if order else cells, TRIPS[::-1] if order else TRIPS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cell_in_either_order(tmp_path, order):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.05), ("xarray.xcell_5_9", 0.13)][::order])
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
-    assert figures["canary_trip_high_mv"] == pytest.approx(430, abs=1)
-    assert figures["canary_trip_low_mv"] == pytest.approx(360, abs=1)
+    assert figures["majority_trip_mv"] == pytest.approx(390, abs=0.1)
     assert figures["drv_worst_mv"] == pytest.approx(260, abs=1)
-    assert figures["lead_mv"] == pytest.approx(130, abs=1.5)
+    assert figures["lead_mv"] == pytest.approx(130, abs=1)
     assert figures["lead_steps"] == pytest.approx(130 / 15, abs=0.1)
     assert figures["drv_worst_row"] == 5 and figures["drv_worst_column"] == 9
     assert figures["drv_worst_state"] == 0
+    assert figures["cells"] == 2
 
 
-def test_worst_state_may_be_q1(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_3_3", 0.14), ("xarray.xcell_2_2", -0.16)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_may_be_q1(tmp_path, order):
+    make_run(tmp_path, [("xarray.xcell_3_3", 0.14), ("xarray.xcell_2_2", -0.16)][::order])
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["drv_worst_mv"] == pytest.approx(320, abs=1)
     assert figures["drv_q1_worst_mv"] == pytest.approx(320, abs=1)
     assert figures["drv_q0_worst_mv"] == pytest.approx(280, abs=1)
     assert figures["drv_worst_state"] == 1
-    assert figures["lead_mv"] == pytest.approx(70, abs=1.5)
+    assert figures["lead_mv"] == pytest.approx(70, abs=1)
 
 
 def test_a_lead_below_zero_keeps_its_sign(tmp_path):
@@ -71,40 +75,25 @@ def test_a_lead_below_zero_keeps_its_sign(tmp_path):
 
 
 def test_hold_margin_at_the_trip_plus_one_step(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_1_2", 0.13)])
+    make_run(tmp_path, [("xarray.xcell_1_2", 0.13), ("xarray.xcell_1_3", 0.02)])
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
     # q = 0 lobe at 0.405 V: 0.405 / 2 - 0.13
-    assert figures["hold_margin_mv"] == pytest.approx(72.5, abs=2)
+    assert figures["hold_margin_mv"] == pytest.approx(72.5, abs=1)
+    assert figures["hold_rail_mv"] == pytest.approx(405, abs=0.1)
 
 
-def test_too_few_canaries_trip(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], trips=[0.43, 0.41, 0.42, 0.40, 0.05, 0.05, 0.05, 0.05])
+def test_hold_sweeps_away_from_the_trip_fail(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], hold=0.47)
     result, _ = run(tmp_path)
-    assert result.returncode != 0 and "fifth canary" in result.stderr
+    assert result.returncode != 0 and "trip plus one step" in result.stderr
 
 
-def test_a_canary_above_the_sweep_counts_as_tripped(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], trips=[0.63] + TRIPS[1:])
-    result, figures = run(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["canaries_above_sweep"] == 1
-    assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
-
-
-def test_a_canary_lobe_gone_at_a_low_rail(tmp_path):
-    # at 0.15 V the canary curves shifted by -0.215 V no longer cross the diagonal
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], rails=["0.15"] + RAILS)
-    result, figures = run(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["majority_trip_mv"] == pytest.approx(390, abs=1)
-    assert figures["canary_trip_high_mv"] == pytest.approx(430, abs=1)
-
-
-def test_five_canaries_above_the_sweep_fail(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.13)], trips=[0.63, 0.64, 0.65, 0.66, 0.67, 0.4, 0.39, 0.38])
+@pytest.mark.parametrize("bracket", [(0.05, 0.0508), (0.8992, 0.9)])
+def test_a_trip_at_an_end_of_the_search_fails(tmp_path, bracket):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], bracket=bracket)
     result, _ = run(tmp_path)
-    assert result.returncode != 0 and "fifth canary" in result.stderr
+    assert result.returncode != 0 and "outside the search" in result.stderr
 
 
 def test_a_cell_without_margin_at_the_top_fails(tmp_path):
@@ -113,15 +102,65 @@ def test_a_cell_without_margin_at_the_top_fails(tmp_path):
     assert result.returncode != 0 and "highest rail" in result.stderr
 
 
-def test_missing_sweep_fails(tmp_path):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
-    (tmp_path / "vtc_qb_0.35").unlink()
+def test_no_state_lost_on_the_grid_bounds_the_lead(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], grid=[0.25, 0.30, 0.35])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["drv_below_grid"] == 1
+    assert figures["drv_worst_mv"] == pytest.approx(250, abs=0.1)
+    assert figures["lead_mv"] == pytest.approx(140, abs=0.1)
+    assert "drv_worst_row" not in figures and "drv_worst_state" not in figures
+
+
+def test_a_state_lost_on_the_grid_is_no_bound(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.14)], grid=[0.25, 0.30, 0.35])
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["drv_below_grid"] == 0
+    assert figures["drv_worst_mv"] == pytest.approx(280, abs=1)
+
+
+def test_canary_columns_fail(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1), ("canary0", -0.2)])
     result, _ = run(tmp_path)
-    assert result.returncode != 0 and "vtc_qb_0.35" in result.stderr
+    assert result.returncode != 0 and "canary" in result.stderr
+
+
+def test_grids_of_other_rails_fail(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
+    write_file(tmp_path / "vtc_qb_grid", GRID[2:], [("xarray.xcell_0_0", 0.1)], "qb")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0 and "same rails" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["vtc_qb_hold", "vtc_qb_grid", "trip.txt", "step.txt"])
+def test_missing_file_fails(tmp_path, name):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
+    (tmp_path / name).unlink()
+    result, _ = run(tmp_path)
+    assert result.returncode != 0 and name in result.stderr
+
+
+def test_truncated_sweep_fails(tmp_path):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
+    path = tmp_path / "vtc_q_grid"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0 and "vtc_q_grid" in result.stderr
 
 
 @pytest.mark.parametrize("text", ["", "0.015 0.02", "fifteen", "15"])
 def test_garbled_step_fails(tmp_path, text):
-    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)], step_text=text)
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
+    (tmp_path / "step.txt").write_text(text)
     result, _ = run(tmp_path)
     assert result.returncode != 0 and "step.txt" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "0.389 0.391 0.05", "0.389 high 0.05 0.9", "nan 0.391 0.05 0.9", "0.391 0.389 0.05 0.9"])
+def test_garbled_trip_fails(tmp_path, text):
+    make_run(tmp_path, [("xarray.xcell_0_0", 0.1)])
+    (tmp_path / "trip.txt").write_text(text)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0 and "trip.txt" in result.stderr
