@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults they could show, each with its failing case. A second reading of the
-plan and the specification added the cases S1 to S3, which were taken with the first cut. The table gives
+plan and the specification added the cases S1 to S3, which were taken with the first cut. The review of the first
+cut added R12 to R22. The table gives
 each case, its severity, the fix or the reason for none, and the test or run that covers it. Where a
 covering test is not built yet, the case stands in signoff/pending.
 
@@ -22,10 +23,9 @@ covering test is not built yet, the case stands in signoff/pending.
        0.1 V, so data are lost.
      - Serious
      - The follower's gate is held at or near its working point whenever the rail reaches its target (see S3
-       for the scheme that was built). The entry dip is below 0.5 mV at code 31 at every corner. At fs and
-       code 0 the rail stays 71 to 87 mV above its target, because the OTA's input pair has no headroom there.
-     - Entry case of the startup bench at every corner (entry_dip_mv). The retention bench prints the first
-       count after entry, which must be below five.
+       and R15 for the scheme that was built).
+     - Entry cases of the startup bench at every corner (entry_dip_mv, entry_error_mv). The retention bench
+       prints the first count after entry, which must be below five.
    * - R2
      - Start-up from a zero rail at ss and 0 C, code 31, settles in 1.06 to 1.12 ms because a
        weak-inversion pair slews at only 4π·n·vT·GBW.
@@ -121,9 +121,63 @@ covering test is not built yet, the case stands in signoff/pending.
        rail comes only after the entry dwell, so the rail cannot settle within 5 mV in 1 ms from zero at ss
        with 460 pF.
      - Serious
-     - The timed hand-over was removed, and SENSE with it. The OTA senses the rail in retention, and a gate
-       floor amplifier holds the follower's gate near its bleed-only working point. While SLEEP is low, and
-       after it rises until a landing comparator sees the rail within about 80 mV of VREF, the OTA regulates
-       the replica, so the rail lands from above without waiting for the controller. A scratch run of the
-       plan's hand-over at ss, 0 C, code 31 settled only after 1035 us.
-     - startup bench at every corner, codes 31 and 0, with the entry case (entry_dip_mv).
+     - The hand-over no longer waits for the controller, and SENSE is gone. While SLEEP is low the OTA
+       regulates a replica follower that shares the gate. After SLEEP rises a timer holds the gate for 250 to
+       400 us while an entry sink takes the rail down, then the OTA's input moves slowly from the replica to
+       the rail (R15). At power-up with SLEEP high there is no hold, and the OTA senses the rail at once.
+     - startup bench at every corner, codes 31 and 0, with the entry cases (entry_dip_mv, entry_error_mv).
+   * - R12
+     - The whole-circuit run at tt did not finish in 40 minutes. Every tick edge was an analog breakpoint, every vector was saved, and the DC trip searches ran as second ngspice processes beside the transients, so the sign-off run ran out of memory.
+     - Serious
+     - The tick comes from an XSPICE digital source. The controller and the host run as XSPICE gates synthesised from their RTL, because d_cosim cannot back up when ngspice rejects a time point (cosim_rejected_steps.rst). The host accesses rows in bursts of a gated access clock. Decks save only what they measure. The bench is a command that runs the DC trip, the transient and the DC hold margin one after another. The kit's models cost about 1 MB a device instance, so a process of the whole circuit holds 1.9 GB, not 300 MB.
+     - The retention bench prints the points and CPU time of each phase (doc/cpu_budget.rst).
+   * - R13
+     - The lead over eight samples was -52 to 48 mV at fs, and the raise was built by femtoamperes, so a canary one step below its trip took 67 ms to flip at tt.
+     - Serious
+     - lvt footer and feed at about a thousand times the cell's leakage, with a shared bias (root) that follows half of the PMOS to NMOS skew (doc/canary_bank.rst). DWELL is 7, from the flip time of 62 ms one step below the trip at ss and 0 C.
+     - Canary bench at all five corners. Lead row.
+   * - R14
+     - At fs the worst cell's retention voltage lay below code 0, so the search never settled.
+     - Serious
+     - Floor settle: a count below five at code 0 settles there.
+     - Controller testbench, floor settle case. Retention row at fs.
+   * - R15
+     - After a restart the rail sat 87 mV above VREF, because the landing comparator never tripped, and the loop gain at code 0 was 13 dB.
+     - Serious
+     - The landing comparator gave way to a timed hold, an entry sink and a slow switch of the rail into the OTA input. The first stage keeps 66 dB at code 0 at every corner.
+     - Startup bench, 24 entries a corner (entry_error_mv, entry_dip_mv), and the stability bench at codes 0, 16 and 31.
+   * - R16
+     - The latches read all eight canaries flipped on the third strobe in a row while every canary held.
+     - Serious
+     - The decision was made by the integrator's step across the clock edge. The StrongARM is now biased so that its decision is a DC settling that no time step can change (strongarm_step_decisions.rst).
+     - Sense bench, 102 strobes at every corner with gear and trapezoidal integration and maximum steps from 10 us to 1 ms.
+   * - R17
+     - The iq bench took START from the retention bench, and the canary bench stopped with an ngspice error at tt and fs.
+     - Serious
+     - The iq bench finds its own settle point from a DC trip search of the canaries. The canary bench runs at every corner.
+     - iq and canary benches at every corner of the sign-off run.
+   * - R18
+     - The lead runs at ss did not finish their storage-node sweeps in 15 minutes.
+     - Serious
+     - A faster search of the trips and retention voltages.
+     - Lead runs at every corner.
+   * - R19
+     - A floor settle without a back-off would put the rail two steps lower for a trip a few millivolts below code 0 than for one just above it.
+     - Serious
+     - At code 0 CODE steps up by MARGIN as after a trip, and FLOOR rises beside READY.
+     - Controller testbench: no majority down to code 0 settles at code MARGIN with FLOOR high.
+   * - R20
+     - A raise set by the PMOS to NMOS balance alone moves about four times too far between the skewed corners.
+     - Serious
+     - The bias takes half of that balance (R13).
+     - Canary bench at sf and fs with one knob.
+   * - R21
+     - A tick from a digital source into logic has no source impedance or real edges.
+     - Serious
+     - CLK reaches only the logic. Every output that reaches an analog block passes through a kit buffer, and the iq bench feeds CLK through 1 kOhm with 10 ns edges to the controller as transistors.
+     - iq bench.
+   * - R22
+     - Code 0 was 0.255 V and code 31 0.720 V, and the flip lines drove no load.
+     - Serious
+     - Two thirds of a unit below code 0 and a third at the top of the string. Each flip line drives a kit inverter in the whole-circuit deck.
+     - DAC bench, codes 0 and 31 at every corner.
