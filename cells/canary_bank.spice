@@ -161,7 +161,7 @@ xwl_p wl crstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 
 * bitline bias in retention
 xpre_bl bl crstb vrail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ gate at vdd, strong at any rail
-xpre_blb blb crst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, off while crst writes
+xpre_blb blb wl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long; gate on the wordline, so blb rises only once the access gates are off
 
 * reset write, bl to vdd and blb to vss
 xwr_bl bl crstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, little leakage into bl
