@@ -38,7 +38,9 @@ share the bias and a wider device lies in another model bin whose leakage does n
 CRST is buffered by two inverters on vdd. While CRST is high the wordline is at vdd, BL is pulled to vdd by a
 long PMOS and BLB to vss by an NMOS, which writes Q = 1 into every canary, including one that has flipped, and
 pulls every foot to ground. While CRST is low an NMOS pass device gated at vdd holds BL at vrail, a long PMOS
-holds BLB at vdd, and the wordline is low. The eight canaries share one bitline pair.
+holds BLB at vdd, and the wordline is low. The gate of that PMOS is the wordline itself, so BLB rises only after the
+access gates are off; with its gate on CRST, BLB rose while the wordline was still falling and could write QB high
+at the end of CRST (canary_blb_release.rst). The eight canaries share one bitline pair.
 
 .. list-table:: Devices of one canary
    :header-rows: 1
