@@ -1,4 +1,5 @@
 PYTHON ?= /usr/bin/python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -11,11 +12,19 @@ RTL := rtl/lowkeep_controller.sv
 
 all: build retention
 
-build: controller logic
+build: controller logic layout
 
 controller: build/controller/lowkeep_controller.spice
 
 logic: build/retention_logic.spice
+
+# the drawn canary core; its GDS stays in build/
+.PHONY: layout
+layout: build/gds/canary_bank.gds build/gds/canary_sense.gds
+
+build/gds/canary_bank.gds build/gds/canary_sense.gds &: layout/canary_core.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/canary_core.py build/gds
 
 build/controller/lowkeep_controller.json: $(RTL) scripts/synth.ys
 	mkdir -p build/controller
@@ -70,6 +79,7 @@ retention: build
 	signoff sim signoff/lowkeep.toml retention --corner tt
 
 signoff: build
+	signoff run signoff/canary_core.toml -j $(JOBS)
 	signoff run signoff/lowkeep.toml -j $(JOBS)
 
 # block benches at the crossings of the specification's ranges, outside CI, on three cores

@@ -62,24 +62,6 @@ xbank bank_vdd 0 vrail vknob crst q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb
 xsense sense_vdd 0 sclk q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + flip0 flip1 flip2 flip3 flip4 flip5 flip6 flip7 canary_sense
 
-* canary to latch wires, as in the top level
-cwire_q0 q0 0 5f
-cwire_qb0 qb0 0 5f
-cwire_q1 q1 0 5f
-cwire_qb1 qb1 0 5f
-cwire_q2 q2 0 5f
-cwire_qb2 qb2 0 5f
-cwire_q3 q3 0 5f
-cwire_qb3 qb3 0 5f
-cwire_q4 q4 0 5f
-cwire_qb4 qb4 0 5f
-cwire_q5 q5 0 5f
-cwire_qb5 qb5 0 5f
-cwire_q6 q6 0 5f
-cwire_qb6 qb6 0 5f
-cwire_q7 q7 0 5f
-cwire_qb7 qb7 0 5f
-
 * controller input load
 cflip0 flip0 0 2f
 cflip1 flip1 0 2f
@@ -105,8 +87,6 @@ rsteps steps 0 1meg
 .save v(q0) v(qb0) v(q1) v(qb1) v(q2) v(qb2) v(q3) v(qb3) v(q4) v(qb4) v(q5) v(qb5) v(q6) v(qb6) v(q7) v(qb7)
 .save v(xbank.xcanary0.foot) v(xbank.root) v(xcell.q) v(xcell.qb) v(knob_src) v(vdd_drive) v(gmin_select)
 .save v(flip0) v(flip1) v(flip2) v(flip3) v(flip4) v(flip5) v(flip6) v(flip7) i(vbank)
-.save @m.xbank.xcanary0.xpg_qb.msky130_fd_pr__nfet_01v8[id] @m.xbank.xcanary0.xpu_qb.msky130_fd_pr__pfet_01v8[id]
-.save @m.xbank.xcanary0.xfoot.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbank.xcanary0.xfeed.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -122,19 +102,11 @@ let knob = floor(v(knob_src)/(0.015*full/1.8)+0.5)
 let raise = v(xbank.xcanary0.foot)
 let raise_mv = 1000*raise
 let root_mv = 1000*v(xbank.root)
-let i_access_fa = 1e15*@m.xbank.xcanary0.xpg_qb.msky130_fd_pr__nfet_01v8[id]
-let i_pmos_fa = 1e15*@m.xbank.xcanary0.xpu_qb.msky130_fd_pr__pfet_01v8[id]
-let i_footer_fa = 1e15*@m.xbank.xcanary0.xfoot.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_feed_fa = 1e15*@m.xbank.xcanary0.xfeed.msky130_fd_pr__nfet_01v8_lvt[id]
 let bank_current_na = -1e9*i(vbank)
 let gmin_decade = v(gmin_select)
 echo "gmin_decade = $&gmin_decade"
 echo "raise_mv = $&raise_mv"
 echo "root_mv = $&root_mv"
-echo "i_access_fa = $&i_access_fa"
-echo "i_pmos_fa = $&i_pmos_fa"
-echo "i_footer_fa = $&i_footer_fa"
-echo "i_feed_fa = $&i_feed_fa"
 echo "bank_current_na = $&bank_current_na"
 set full = $&full
 set raise = $&raise
@@ -181,9 +153,10 @@ meas tran flip_step when v(q0)=v(qb0) fall=1 > /dev/null
 let flip_step_ms = 1000*(flip_step-11u)
 echo "flip_step_ms = $&flip_step_ms"
 
-* reset write at full supply after a flipped start, one read, then the rail falls to 0.6 v
+* reset write at full supply after a flipped start; as in the controller's entry, the rail starts to fall as crst
+* falls, and one read follows at 0.6 v
 alter @vforce[pwl] = [ 0 $full 2u $full 3u -0.3 ]
-alter @vrail_src[pwl] = [ 0 $full 40u $full 50u 0.6 ]
+alter @vrail_src[pwl] = [ 0 $full 12u $full 22u 0.6 ]
 alter @vcrst_src[pwl] = [ 0 0 10u 0 10.002u $full 12u $full 12.002u 0 ]
 alter @vclock[pwl] = [ 0 0 30u 0 30.002u $full 38u $full 38.002u 0 ]
 tran 0.1u 0.5 0 5m

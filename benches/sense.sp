@@ -10,18 +10,16 @@ vdd_logic vdd_logic 0 {vdd}
 vclock clock_in 0 pulse(0 {vdd} 0.1m 1n 1n 488.28125u {period})
 xclock clock_in 0 0 vdd_logic vdd_logic sclk sky130_fd_sc_hd__buf_2
 
-* toggled inputs change level in the middle of every low half of sclk, through 100 mohm and 5 ff of wire
+* toggled inputs change level in the middle of every low half of sclk, through 100 mohm
 .subckt toggled_node out first=0 second=0
 vlevel src 0 pulse({first} {second} 0.8m 1u 1u {period-1u} {2*period})
 rsource src out 100meg
-cwire out 0 5f
 .ends toggled_node
 
 * static canary-like inputs, held through 1 tohm so that a kick stays for milliseconds
 .subckt canary_node out level=0
 vlevel src 0 {level}
 rsource src out 1e12
-cwire out 0 5f
 .ends canary_node
 
 * held and flipped canaries at rails of 0.25 and 0.7 V, swapped at every strobe

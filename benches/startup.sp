@@ -95,22 +95,6 @@ xtflip7 tflip7 0 0 vdd vdd tsink7 sky130_fd_sc_hd__inv_1
 cwire_reftop reftop 0 40f
 cwire_kntop kntop 0 60f
 cwire_etop etop 0 2p
-cwire_tq0 tq0 0 5f
-cwire_tqb0 tqb0 0 5f
-cwire_tq1 tq1 0 5f
-cwire_tqb1 tqb1 0 5f
-cwire_tq2 tq2 0 5f
-cwire_tqb2 tqb2 0 5f
-cwire_tq3 tq3 0 5f
-cwire_tqb3 tqb3 0 5f
-cwire_tq4 tq4 0 5f
-cwire_tqb4 tqb4 0 5f
-cwire_tq5 tq5 0 5f
-cwire_tqb5 tqb5 0 5f
-cwire_tq6 tq6 0 5f
-cwire_tqb6 tqb6 0 5f
-cwire_tq7 tq7 0 5f
-cwire_tqb7 tqb7 0 5f
 
 * code 16 large bleed-only case metered for the regulator's own supply current
 vmeter vdd vdd16 0

@@ -8,7 +8,7 @@ xpg_q bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xpg_qb blb wl qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * raised ground under the qb pull-down
-xpd_qb qb q foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.08 pd=1.86 ps=1.0 $ bitcell size, source on foot
+xpd_qb qb q foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ bitcell size, source on foot, contacted
 xfoot foot vknob vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, about 50 fa at ss 0 c for a short build-up
 
 * the feed's current falls by e for every vt of raise, so foot settles where it meets the footer's current

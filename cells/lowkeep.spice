@@ -29,20 +29,4 @@ xsense vdd vss sclk q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 flip
 cwire_vref vref vss 40f $ dac to ota, about 200 um of metal 2
 cwire_vknob vknob vss 60f $ string tap to eight footers
 cwire_vrail vrail vss 2p $ rail grid over the buffer
-cwire_q0 q0 vss 5f $ canary to its latch
-cwire_qb0 qb0 vss 5f
-cwire_q1 q1 vss 5f $ canary to its latch
-cwire_qb1 qb1 vss 5f
-cwire_q2 q2 vss 5f $ canary to its latch
-cwire_qb2 qb2 vss 5f
-cwire_q3 q3 vss 5f $ canary to its latch
-cwire_qb3 qb3 vss 5f
-cwire_q4 q4 vss 5f $ canary to its latch
-cwire_qb4 qb4 vss 5f
-cwire_q5 q5 vss 5f $ canary to its latch
-cwire_qb5 qb5 vss 5f
-cwire_q6 q6 vss 5f $ canary to its latch
-cwire_qb6 qb6 vss 5f
-cwire_q7 q7 vss 5f $ canary to its latch
-cwire_qb7 qb7 vss 5f
 .ends lowkeep

@@ -109,9 +109,13 @@ The footer node of canary I is xcanaryI.foot inside the bank, and the bias node 
 Figures
 -------
 
-The canary bench (benches/canary.sp) simulates the bank with canary_sense on its outputs, 5 fF of wire on every
-canary node as in the top level, vknob from a source through 120 kOhm with 60 fF, and the rail from a source
-through 1 kOhm with 100 pF of buffer load. A nominal bitcell on its own rail gives the retention voltage.
+The canary bench (benches/canary.sp) simulates the bank with canary_sense on its outputs, vknob from a source
+through 120 kOhm with 60 fF, and the rail from a source through 1 kOhm with 100 pF of buffer load. A nominal bitcell
+on its own rail gives the retention voltage. Both blocks are drawn (canary_core.rst), so signoff simulates their
+extracted netlists, which carry the wiring capacitance in place of the former 5 fF estimates on the canary nodes.
+The extraction renumbers the devices, so the bench no longer prints device currents; the currents in the table below
+come from the schematic runs made before the layout, with the foot junction of the QB pull-down then given as
+0.08 um2 (drawn and now in the schematic as 0.186 um2).
 
 * The currents, the raise and root are taken at a held rail of 0.6 V.
 * The canary rail is swept down from 0.62 V in 2 mV steps, and a canary counts as flipped once q - qb falls below

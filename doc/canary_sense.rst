@@ -56,10 +56,11 @@ before the next strobe. Every flipI drives a sky130_fd_sc_hd__inv_1.
 
 Comparators 0 and 1 see a held and a flipped canary at rails of 0.25 V and 0.7 V, and comparators 2 and 3 see
 inputs 20 mV apart at common modes of 0.125 V and 0.35 V. These four inputs swap at every strobe, from sources
-through 100 MOhm and 5 fF. Comparators 4 to 7 see a held canary at 0.25 V, a flipped one at 0.7 V, and inputs
-3 mV apart either way at 0.125 V and 0.35 V, each node driven through 1 TOhm with 5 fF, so that a kick stays for
+through 100 MOhm. Comparators 4 to 7 see a held canary at 0.25 V, a flipped one at 0.7 V, and inputs
+3 mV apart either way at 0.125 V and 0.35 V, each node driven through 1 TOhm, so that a kick stays for
 milliseconds as on a canary. Their set-reset latches start in the wrong state. The supply current comes from a
-sixth transient with every input static.
+sixth transient with every input static. The driven nodes carry no canary capacitance, so the bench's kick_mv is
+larger than on a canary. The kick with the drawn bank attached is the figure of the core bench (canary_core.rst).
 
 ================ ======== ========================================================================
 Figure           Unit     Meaning
