@@ -73,9 +73,9 @@ cflip6 flip6 0 2f
 cflip7 flip7 0 2f
 
 * forced time points through the one decision of the reset test
-vsteps steps 0 pwl(0 0 30u 0 30.00025u 1m 30.0005u 0 30.00075u 1m 30.001u 0 30.00125u 1m 30.0015u 0 30.00175u 1m
-+ 30.002u 0 30.0025u 1m 30.003u 0 30.0035u 1m 30.004u 0 30.005u 1m 30.006u 0 30.007u 1m 30.008u 0 30.009u 1m
-+ 30.01u 0 30.012u 1m 30.014u 0 30.016u 1m 30.018u 0 30.02u 1m 30.025u 0 30.03u 1m 30.04u 0)
+vsteps steps 0 pwl(0 0 60u 0 60.00025u 1m 60.0005u 0 60.00075u 1m 60.001u 0 60.00125u 1m 60.0015u 0 60.00175u 1m
++ 60.002u 0 60.0025u 1m 60.003u 0 60.0035u 1m 60.004u 0 60.005u 1m 60.006u 0 60.007u 1m 60.008u 0 60.009u 1m
++ 60.01u 0 60.012u 1m 60.014u 0 60.016u 1m 60.018u 0 60.02u 1m 60.025u 0 60.03u 1m 60.04u 0)
 rsteps steps 0 1meg
 
 * the end dummies start in the state that the raise does not weaken, so they never fold during the sweeps
@@ -153,21 +153,21 @@ meas tran flip_step when v(q0)=v(qb0) fall=1 > /dev/null
 let flip_step_ms = 1000*(flip_step-11u)
 echo "flip_step_ms = $&flip_step_ms"
 
-* reset write at full supply after a flipped start; as in the controller's entry, the rail starts to fall as crst
-* falls, and one read follows at 0.6 v
+* reset write at full supply after a flipped start, released at full supply as the controller does, then the rail
+* falls to 0.6 v and one read follows
 alter @vforce[pwl] = [ 0 $full 2u $full 3u -0.3 ]
-alter @vrail_src[pwl] = [ 0 $full 12u $full 22u 0.6 ]
+alter @vrail_src[pwl] = [ 0 $full 40u $full 50u 0.6 ]
 alter @vcrst_src[pwl] = [ 0 0 10u 0 10.002u $full 12u $full 12.002u 0 ]
-alter @vclock[pwl] = [ 0 0 30u 0 30.002u $full 38u $full 38.002u 0 ]
+alter @vclock[pwl] = [ 0 0 60u 0 60.002u $full 68u $full 68.002u 0 ]
 tran 0.1u 0.5 0 5m
-meas tran read0 find v(flip0) at=36u > /dev/null
-meas tran read1 find v(flip1) at=36u > /dev/null
-meas tran read2 find v(flip2) at=36u > /dev/null
-meas tran read3 find v(flip3) at=36u > /dev/null
-meas tran read4 find v(flip4) at=36u > /dev/null
-meas tran read5 find v(flip5) at=36u > /dev/null
-meas tran read6 find v(flip6) at=36u > /dev/null
-meas tran read7 find v(flip7) at=36u > /dev/null
+meas tran read0 find v(flip0) at=66u > /dev/null
+meas tran read1 find v(flip1) at=66u > /dev/null
+meas tran read2 find v(flip2) at=66u > /dev/null
+meas tran read3 find v(flip3) at=66u > /dev/null
+meas tran read4 find v(flip4) at=66u > /dev/null
+meas tran read5 find v(flip5) at=66u > /dev/null
+meas tran read6 find v(flip6) at=66u > /dev/null
+meas tran read7 find v(flip7) at=66u > /dev/null
 let crst_unflipped = (read0 lt $full/2) + (read1 lt $full/2) + (read2 lt $full/2) + (read3 lt $full/2) + (read4 lt $full/2) + (read5 lt $full/2) + (read6 lt $full/2) + (read7 lt $full/2)
 echo "crst_unflipped = $&crst_unflipped"
 

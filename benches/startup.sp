@@ -60,14 +60,15 @@ xc31fl e31fl 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=500
 i31fl e31fl 0 {iful}
 
 * entry into the top-level rail load at code 16, knob 2, with the controller's sequence
-* code 31 in active mode, start code and crst one tick before each sleep edge, crst falling with sleep
-vtc tc 0 pwl(0 {vdd} 0.5234m {vdd} 0.5244m 0)
+* code 31 in active mode, the start code and crst two ticks before the first sleep edge and crst falling one tick
+* before it, as the controller does; the one-tick active period has crst high for its first half
+vtc tc 0 pwl(0 {vdd} 0.0468m {vdd} 0.0478m 0)
 rtc tc tcr 1k
 xbtc0 tcr 0 0 vdd vdd tcode0 sky130_fd_sc_hd__buf_2
 xbtc1 tcr 0 0 vdd vdd tcode1 sky130_fd_sc_hd__buf_2
 xbtc2 tcr 0 0 vdd vdd tcode2 sky130_fd_sc_hd__buf_2
 xbtc3 tcr 0 0 vdd vdd tcode3 sky130_fd_sc_hd__buf_2
-vtr tr 0 pwl(0 0 0.5234m 0 0.5244m {vdd} 1.5m {vdd} 1.501m 0 3m 0 3.001m {vdd} 3.9766m {vdd} 3.9776m 0)
+vtr tr 0 pwl(0 0 0.0468m 0 0.0478m {vdd} 0.5234m {vdd} 0.5244m 0 3m 0 3.001m {vdd} 3.4883m {vdd} 3.4893m 0)
 rtr tr trr 1k
 xbtr trr 0 0 vdd vdd tcrst sky130_fd_sc_hd__buf_2
 xdtop vdd 0 tcode0 tcode1 tcode2 tcode3 hi lo hi lo reftop kntop retention_dac

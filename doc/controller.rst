@@ -12,7 +12,8 @@ scripts/netlist_spice.py converts to a subcircuit of the kit's standard cells.
 
 RET is synchronised by two flip-flops. A rising RET starts an entry: ACTIVE falls, CRST is asserted for one tick
 with the header on (SLEEP low), which rewrites every canary to Q = 1 at full supply, and CODE is loaded with START.
-SLEEP then rises and the rail falls to the DAC output. After a dwell of 2^DWELL ticks the canary latches are strobed
+CRST falls one tick before SLEEP rises, so the canaries are released at full supply and the rail falls only after
+their wordline has closed (canary_blb_release.rst). SLEEP then rises and the rail falls to the DAC output. After a dwell of 2^DWELL ticks the canary latches are strobed
 (SCLK is high during the low half of the last tick) and the flipped canaries are counted at the next rising edge.
 
 In search mode (MODE = 0) a count below five marks the search as having seen the rail above the trip and steps
@@ -68,7 +69,7 @@ settle point, the dwell length, START three and four codes below the trip in bot
 canaries flipped at the first count, one extra flip after READY (CODE steps up by exactly one and holds for 50
 ticks), hold mode with two canaries tripping above START, every canary tripping within the final step (CODE holds
 for 50 ticks), three monitor steps, all eight flipping while settled, and a wake during a search. Every output is
-checked for unknown values at every tick after reset. The testbench runs in `make logic-test` and as the logic
+checked for unknown values at every tick after reset, and SLEEP must never rise in the tick in which CRST falls. The testbench runs in `make logic-test` and as the logic
 bench of the sign-off configuration, which prints failures and unknown_outputs.
 
 The synthesised netlist has 321 cells, 41 of them flip-flops (Yosys statistics of scripts/synth.ys at the

@@ -45,7 +45,7 @@ Benches
 
 The stability bench takes the loop gain as T / (1 - T), where T is the closed-loop response of VRAIL to an AC source in series with VREF. This holds because VREF and VRAIL drive the two sides of the same input pair once the hold has ended, and the bench stops with an error if the operating point has left any regulator holding. It runs codes 0, 16 and 31, each with six loads: buffer_rest alone, buffer_rest with 300 pF of cap_mim_m3_1 (450 to 550 pF in all), and 65 pF alone, each with bleed only and at full load. Full load adds 0.31 uA to buffer_rest (its leakage at 0.72 V, ff and 70 C) or, with 65 pF alone, 1.05 uA for the whole buffer's leakage (0.74 uA at sf plus 0.31 uA). It prints pm_deg and ugf_khz for each case, pm_min_deg, and loop_gain_1hz_db at codes 0 and 31 with buffer_rest alone and bleed only. The three codes share one retention_dac each, which leaves each T exact.
 
-The startup bench ramps VDD from 0 V in 10 us. Its start-up cases have SLEEP high from power-up, at codes 31 and 0, with buffer_rest alone and with 300 pF more, and print settle_us and ripple_mv (peak-to-peak over 2.5 to 3 ms). Its entry cases start with the header on, raise SLEEP at 1.5 ms after a long active period, lower it at 3 ms and raise it again one tick later at 3.977 ms. They run at codes 31, 16 and 0, with 65 pF alone and with buffer_rest and 300 pF, each with bleed only and at full load, and print entry_error_mv (VRAIL − VREF 1 ms after each sleep edge) and entry_dip_mv (VREF 1 ms after the edge less the lowest VRAIL until the next edge, positive below the target). The order is code 31, 16, 0, and within a code 65 pF bleed only, large bleed only, 65 pF full load, large full load, each with the long entry first. Three more regulators step their DAC from code 16 to 17 at 1.5 ms and back at 2.5 ms (65 pF bleed only, 65 pF full load, large bleed only) and print step_overshoot_mv (highest VRAIL above the new target), step_dip_mv (new target less the lowest VRAIL) and step_error_mv. One more entry case carries the rail load of the top level at code 16 and knob 2, with its own retention_dac. The sram_array is in retention (ACTIVE low, so word lines are low and bit lines are precharged to the rail), and buffer_rest, the canary bank, its latches with SCLK low and FLIP on kit inverters, and the top level's wire loads (2 pF on the rail) complete the load. Its code and CRST follow the controller through kit buffers, with code 31 in active mode, the start code and CRST raised one tick before each sleep edge, and CRST falling with SLEEP. Its entry_error_mv and entry_dip_mv follow those of code 0. The code 16 large bleed-only entry case is metered and prints supply_na, the regulator's own supply current in settled retention with the buffer's leakage taken out. SLEEP is driven through sky130_fd_sc_hd__buf_2, and each group of cases shares its retention_dac instances, so each VREF carries the input pairs of up to four regulators.
+The startup bench ramps VDD from 0 V in 10 us. Its start-up cases have SLEEP high from power-up, at codes 31 and 0, with buffer_rest alone and with 300 pF more, and print settle_us and ripple_mv (peak-to-peak over 2.5 to 3 ms). Its entry cases start with the header on, raise SLEEP at 1.5 ms after a long active period, lower it at 3 ms and raise it again one tick later at 3.977 ms. They run at codes 31, 16 and 0, with 65 pF alone and with buffer_rest and 300 pF, each with bleed only and at full load, and print entry_error_mv (VRAIL − VREF 1 ms after each sleep edge) and entry_dip_mv (VREF 1 ms after the edge less the lowest VRAIL until the next edge, positive below the target). The order is code 31, 16, 0, and within a code 65 pF bleed only, large bleed only, 65 pF full load, large full load, each with the long entry first. Three more regulators step their DAC from code 16 to 17 at 1.5 ms and back at 2.5 ms (65 pF bleed only, 65 pF full load, large bleed only) and print step_overshoot_mv (highest VRAIL above the new target), step_dip_mv (new target less the lowest VRAIL) and step_error_mv. One more entry case carries the rail load of the top level at code 16 and knob 2, with its own retention_dac. The sram_array is in retention (ACTIVE low, so word lines are low and bit lines are precharged to the rail), and buffer_rest, the canary bank, its latches with SCLK low and FLIP on kit inverters, and the top level's wire loads (2 pF on the rail) complete the load. Its code and CRST follow the controller through kit buffers, with code 31 in active mode, the start code and CRST raised two ticks before the first sleep edge and CRST falling one tick before it. In the one-tick active period CRST is high for the first half of the tick. Its entry_error_mv and entry_dip_mv follow those of code 0. The code 16 large bleed-only entry case is metered and prints supply_na, the regulator's own supply current in settled retention with the buffer's leakage taken out. SLEEP is driven through sky130_fd_sc_hd__buf_2, and each group of cases shares its retention_dac instances, so each VREF carries the input pairs of up to four regulators.
 
 Through signoff the startup bench takes 4 min 37 s (ss) to 5 min 1 s (sf) and 3.0 GB, most of it for the array of the top-level case, and the stability bench about 40 s and 0.85 GB.
 

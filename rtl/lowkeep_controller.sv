@@ -27,6 +27,7 @@ module lowkeep_controller (
     WAKE,
     AWAKE,
     REFRESH,
+    RELEASE,
     DWELLING,
     MONITOR
   } phase_t;
@@ -125,7 +126,12 @@ module lowkeep_controller (
         end
 
         REFRESH: begin
-          // canaries were rewritten with the header on; now lower the rail
+          // crst falls one tick before the rail does, so the canaries are released at full supply
+          phase <= RELEASE;
+        end
+
+        RELEASE: begin
+          // canaries were rewritten and released with the header on; now lower the rail
           phase   <= DWELLING;
           ticks   <= '0;
           sleep_q <= 1'b1;

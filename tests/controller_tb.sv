@@ -60,6 +60,15 @@ module controller_tb;
     end
   end
 
+  // canaries are released at full supply: the header turns off only a tick or more after crst has fallen
+  logic crst_last = 1'b0;
+  logic sleep_last = 1'b0;
+  always @(negedge clk) begin
+    if (rst_n && sleep && !sleep_last && (crst || crst_last)) fail("header off in the tick that crst fell");
+    crst_last <= crst;
+    sleep_last <= sleep;
+  end
+
   task automatic ticks(input int count);
     repeat (count) @(posedge clk);
     #1;

@@ -18,3 +18,10 @@ Fix
 The BLB pull-up takes its gate from the wordline itself, so BLB can rise only once the access gates are off. The
 canary bench's reset case now releases CRST at the moment the rail starts to fall, as the controller does at
 entry, and reads the canaries at 0.6 V.
+
+With the drawn canaries the same failure came back in the whole-circuit run at tt: ngspice crossed the falling edge
+of CRST and the rising edge of SLEEP, which came on the same tick, in one step of 0.67 ns, in which the rail fell by
+0.2 V (a slope that the regulator and the 550 pF rail cannot make) and every canary landed in its flipped state.
+The controller now lets CRST fall one tick before SLEEP rises, so the canaries are released at full supply and the
+rail falls a tick later. The controller testbench checks that SLEEP never rises in the tick in which CRST falls, and
+the canary bench releases CRST at full supply before the rail falls, as the controller does.
