@@ -15,7 +15,11 @@ vground vss 0 0
 
 * 1.024 khz tick and the chip pins, through 1 kohm
 vclock clock_source 0 pulse(0 {vdd} 488.28125u 10n 10n 488.28125u 976.5625u)
-rclock clock_source clk 1k
+rclock clock_source clock_pin 1k
+
+* the synthesised netlist has no clock tree, so one kit clock buffer drives every flip-flop; on the 10 ns pin edge
+* alone the flip-flops sampled at different moments and took each other's new states
+xclock_buffer clock_pin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_16
 vreset reset_source 0 pwl(0 0 2m 0 2.001m {vdd})
 rreset reset_source rst_n 1k
 vret ret_source 0 pwl(0 0 8m 0 8.001m {vdd})
@@ -98,8 +102,15 @@ echo "vref_mv = $&vref_mv"
 echo "buffer_ua = $&buffer_ua"
 echo "ready_low_v = $&ready_low"
 echo "suspect_high_v = $&suspect_high"
-* the current counts only while READY stays high and SUSPECT low over the whole window
-if (ready_low gt 0.9) and (suspect_high lt 0.9)
+* the current counts only while READY stays high, SUSPECT low and the rail within 20 mV of VREF over the whole
+* window; a READY with the header on is no settled retention
+meas tran rail_high max v(vrail) from=$&t_from to=$&t_to
+meas tran rail_low min v(vrail) from=$&t_from to=$&t_to
+let away_high = abs(rail_high - reference)
+let away_low = abs(rail_low - reference)
+let rail_away_mv = 1000*((away_high gt away_low)*away_high + (away_high le away_low)*away_low)
+echo "rail_away_mv = $&rail_away_mv"
+if (ready_low gt 0.9) and (suspect_high lt 0.9) and (rail_away_mv lt 20)
   echo "current_ua = $&current_ua"
 else
   echo "the controller did not stay settled over the window, so no current is given"

@@ -74,7 +74,7 @@ awk -v trip="$trip_rail" -v code="$trip_code" -v settle="$settle_code" -v knob="
     -v dwell="$dwell" -v supply="$supply" 'BEGIN {
   printf "knob = %d\nmargin = %d\ndwell = %d\ntrip_mv = %.2f\ntrip_code = %d\nsettle_code = %d\n",
     knob, margin, dwell, 1000 * trip, code, settle }'
-grep -E '^(settled_code|floor|first_count|settled|rail_mv|rail_error_mv|errors|end_s) = ' transient.log
+grep -E '^(settled_code|floor|first_count|settled|rail_mv|rail_error_mv|errors|errors_checkerboard|end_s) = ' transient.log
 awk '/^phase / { name = $2; count[name]++; if (count[name] > 1) name = name "_" count[name] }
   /Transient analysis time/ { cpu = $NF } /Accepted timepoints/ { points = $NF }
   /Transient iterations/ && name != "" {

@@ -3,44 +3,56 @@ Simulation budget
 
 The whole-circuit transient holds about 2,500 transistors: the 1,536 array cells and 305 periphery devices, the
 canary bank and its latches, the regulator, the DAC and the kit's buffers on the controller's outputs. The
-controller and the host run in d_cosim (Icarus), so idle ticks cost no logic time points. Every co-simulated output
-changes on a tick edge, and each edge is an analog breakpoint.
+controller and the retention host run as XSPICE gates synthesised by Yosys from their RTL (scripts/xspice.ys), the
+tick comes from an XSPICE digital source, and the host accesses the array in bursts of a gated access clock, so an
+idle tick costs no logic event. The kit's models take about 1 MB of memory for every device instance, so one
+ngspice process of the whole circuit holds about 2 GB.
 
-Pilot
------
+The retention bench is one command (benches/retention.sh) that runs its three analyses one after another in their
+own ngspice: the majority trip by a bisection of eight operating points, the transient, and the DC hold margin at
+the settled rail. Only one process of the whole circuit is alive at a time, which ended the memory kills of the
+earlier sign-off run, where the trip searches ran beside the transients.
 
-The pilot is the retention deck with its transient cut at 0.15 s, run at tt from the run folder of a retention
-run (power-up, reset, the checkerboard written into 16 rows, and the entry into retention). ngspice reported:
+Phases
+------
 
-=============================== =========
-Figure                          Value
-=============================== =========
-accepted time points            3,235
-rejected time points            61
-Newton iterations               9,234
-transient analysis time         92.6 s
-time per accepted point         28.6 ms
-=============================== =========
+The transient stops at each phase boundary and prints ngspice's accepted points and CPU time, so every run of the
+bench reports its own cost (phase_NAME_points, phase_NAME_cpu_s). Run `signoff sim signoff/lowkeep.toml retention
+--corner tt` (schematic blocks with the drawn canary core extracted, no mismatch), before the controller released
+CRST a tick ahead of the rail:
 
-A tick with no output change costs about a dozen time points (the breakpoints at both ends of each slow tick
-edge). A strobe of the sense amplifier costs a few tens, because the latch decides in nanoseconds. Two patterns
-of 256 single-column strobes, one precharge and one wordline pulse per row, take about 1,100 tick edges.
+=========== ============= ============= ===========================================================
+Phase       Points        CPU (s)       Contents
+=========== ============= ============= ===========================================================
+power-up    104           9.6           supply ramp, reset, two ticks to ACTIVE
+writes      767           52.9          checkerboard into 16 rows, bursts of the access clock
+search      2,180         290.7         entry at code 22 and two restarts from code 31 (canaries
+                                        flipped in the step across CRST), then dwells of 128 ticks
+                                        from code 31 down to the trip at code 16, rewrite, back-off
+                                        to code 18 and READY, 2.4 s of ticks in all
+hold        230           38.0          eight ticks of settled retention, latches strobed each tick
+reads       6,092         519.0         wake, 256 strobes of the sense amplifier
+entry       1,273         275.1         inverse written, hold-mode entry at code 18 (did not settle)
+=========== ============= ============= ===========================================================
+
+A search point costs about 130 ms of CPU and a read point about 85 ms, at about eight Newton iterations a point. The
+whole first period took 15 minutes of CPU, and a run that goes on to the inverse takes 25 to 35 minutes, against the
+target of 10 minutes a run at the slowest corner and 300 MB a process. Both targets stand in signoff/pending
+(run_cost), as does the 30-minute aim for the whole sign-off run, which took 69 minutes in CI.
+
+Accuracy of the steps
+---------------------
+
+ngspice sets no breakpoint at the edges of the XSPICE bridges, so a single step can cross an edge of the controller
+and the switching behind it (xspice_event_steps.rst). Gear integration replaced the trapezoidal rule because
+trapezoidal steps rang the rail and the canary nodes through the entry (transient_abstol.rst,
+regulator_entry_time_step.rst), but steps across CRST still flip the canaries, and the whole-circuit rows stay
+pending until the steps there are forced short.
 
 DC searches
 -----------
 
 Each DC step of a circuit holding the canary bank takes 40 to 80 Newton iterations at gmin 1e-18 S with the KLU
 solver, because the canary footer nodes carry femtoampere currents. The majority trip is therefore found by a
-bisection of eight operating points on the forced rail (42 s at tt) rather than by a DC sweep (4 to 15 minutes).
-The lead bench sweeps the storage nodes of every cell and canary at six rails, about 5 minutes a run at tt.
-
-Sign-off run
-------------
-
-Each whole-circuit run is held to 20 minutes and each lead run to 15. The whole-circuit run at tt needs more than
-40 minutes of transient on its own. In the sign-off run of CI (53 minutes on 8 cores, with `.ci/run` on a clean
-clone), the eight whole-circuit runs that start together each held about 2 GB while their DC trip searches, second
-ngspice processes of about 2 GB, ran beside them, and the kernel killed the searches for lack of memory. The lead
-runs at ss did not finish their storage-node sweeps within 15 minutes. The rows that rest on these runs stand in
-signoff/pending. The next steps are the trip search inside the transient's own process, a canary latch that
-decides correctly at the solver's time steps, and fewer time points per strobe.
+bisection of eight operating points on the forced rail (about 40 s at tt) rather than by a DC sweep (4 to 15
+minutes).

@@ -159,8 +159,11 @@ covering test is not built yet, the case stands in signoff/pending.
    * - R18
      - The lead runs at ss did not finish their storage-node sweeps in 15 minutes.
      - Serious
-     - A faster search of the trips and retention voltages.
-     - Lead runs at every corner.
+     - The canaries have a rail of their own, and their majority trip comes from a bisection of operating points;
+       the array is swept at four rails only, each sweep starting with the forced node high. A grid on which no
+       cell loses a state bounds the lead from below instead of failing. Most runs at ss take 6 minutes of CPU,
+       one took 11, so the 5-minute target is not met yet (signoff/pending, lead_run_time).
+     - Lead runs at every corner, eight samples each.
    * - R19
      - A floor settle without a back-off would put the rail two steps lower for a trip a few millivolts below code 0 than for one just above it.
      - Serious

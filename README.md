@@ -13,7 +13,8 @@ from 0 to 70 C.
                    │              │                   │                      │
             retention_dac     regulator          controller (std cells)   header
    CODE[4:0] ─►  string ─VREF─► Miller OTA ─► lvt follower ─┬─ VRAIL ◄──────┘
-   KNOB[2:0] ─►  knob tree ─VKNOB─┐  gate floor, bleed      │
+   KNOB[2:0] ─►  knob tree ─VKNOB─┐  replica, timed hold,   │
+                                  │  entry sink, bleed      │
                                   │                         ├─► sram_array (16 x 16, periphery on VDD)
                                   ▼                         ├─► buffer_rest (65,280 cells as kit m)
                            canary_bank (8 x 6T + footer) ◄──┘
@@ -23,52 +24,62 @@ from 0 to 70 C.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), each from `signoff sim signoff/lowkeep.toml BENCH` on the
-netlists in cells/, at the corners named. The limits are the specification's. Unmet rows and parts not yet built
-are listed in signoff/pending.
+Each figure comes from `signoff sim signoff/lowkeep.toml BENCH --corner CORNER` or from `signoff run
+signoff/canary_core.toml`. The canary bank and its latches are drawn (layout/canary_core.py), so every bench that
+holds them simulates their C-only extraction; every other block is the schematic in cells/. The limits are the
+specification's. Unmet rows and parts not yet built are listed in signoff/pending.
 
-| Row | Limit | Figure | Bench, corner |
+| Row | Limit | Figure | Run, netlist |
 |---|---|---|---|
-| Leakage at the settled rail, share of 1.8 V | at most 40% (stretch 20%) | 18.9% (rail 412.5 mV, code 8) | leakage, ff 70 C |
-| Regulator phase margin, bleed only to full load | at least 50 deg | 90.9 deg worst (tt), 91 to 98 deg elsewhere | stability, all five corners |
-| Start-up settling within 5 mV from a zero rail | at most 1000 us | 536 us worst (ss, code 31) | startup, all five corners |
-| Start-up ripple, last 0.5 ms | at most 1 mV | 0.5 uV worst (ss) | startup, all five corners |
-| Controller testbench failures and unknown outputs | 0 and 0 | 0 and 0 (13 cases) | logic |
-| Canary lead over the worst of 256 mismatched cells | at least 25 mV | 107 to 184 mV (tt), 56 to 166 mV (ff), 62 to 146 mV (sf), -52 to 48 mV (fs, missed), ss not finished | lead, eight samples a corner, sweeps of the sign-off run |
-| Whole circuit at tt: checkerboard and inverse read back | 0 errors | not measured: no run was completed | retention, tt |
-| Controller current in settled retention | at most 1.5 uA | not measured: the controller does not stay settled | iq, tt |
+| Canary lead over the worst of 256 mismatched cells, knob 2 | at least 25 mV | 156 to 215 mV (tt), 185 mV and up (ss), 150 to 224 mV (ff), 43.7 to 118 mV (sf), 260 mV and up (fs) | lead, eight samples a corner; schematic array, extracted canaries; at fs and in one ss sample no cell lost a state on the grid, so the lead is a lower bound |
+| Leakage at the settled rail, share of 1.8 V | at most 40% (stretch 20%) | 23.4% (rail 544.5 mV, code 16, knob 2, back-off 2) | leakage, ff 70 C; schematic array, extracted canaries |
+| Regulator phase margin, bleed only to full load | at least 50 deg | 78.5 deg worst (fs), 80.4 deg at tt | stability, all five corners; schematic |
+| Start-up settling within 5 mV from a zero rail | at most 1000 us | 521 us worst (ss, code 31) | startup, all five corners; schematic regulator |
+| Start-up ripple, last 0.5 ms | at most 1 mV | below 1 uV | startup, all five corners; schematic regulator |
+| Kickback on a held canary node, twelve strobes | at most 5 mV (plan) | 0.79 mV worst (ff) | core bench of signoff/canary_core.toml, all five corners; extracted |
+| Controller testbench failures and unknown outputs | 0 and 0 | 0 and 0 (15 cases) | logic |
+| Whole circuit at tt: checkerboard and inverse read back | 0 errors | not met: the canaries flip in ngspice's step across CRST, and the run does not finish | retention, tt; schematic blocks, extracted canaries |
+| Controller current in settled retention | at most 1.5 uA | not measured: the transistor-level controller does not hold its state in the iq transient | iq, tt |
 
-The lead bench at tt without mismatch gives a majority canary trip of 422 mV, a worst cell retention voltage of
-151 mV, a lead of 272 mV and a hold margin of 130 mV at the trip plus one step. The retention bench's DC trip search
-gives 406.5 mV at tt (knob 2), so the search settles at code 12 (0.435 V).
+The regulator figures are those of its block page, from runs of the regulator netlist that is still in cells/
+(stability and startup at all five corners, schematic); the startup bench at tt was rerun with the drawn canaries
+in its top-level entry case. The canary bench at tt (extracted canaries, no mismatch) gives a majority trip of 490.9 mV at knob 2, a raise of
+163.7 mV, a flip time of 2.6 ms one DAC step below the trip, and all eight canaries rewritten by CRST. In the
+retention run at tt the first period settled at code 18 (519.8 mV), two steps above the trip at code 16.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed (`signoff help`). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which
 lists every specification row not yet met and every part not yet built, with its reason. The locked rows are in
-`signoff/lowkeep.limits.toml`, an unchanged copy of the project owner's file.
+`signoff/lowkeep.limits.toml`, an unchanged copy of the project owner's file, which `signoff/lowkeep.toml` includes.
+`signoff/canary_core.toml` (kind analog) holds the drawn canary core: DRC, LVS, extraction, its kickback row and a
+planted layout fault.
 
 ## Building and testing
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller netlist and its co-simulation, then runs the whole circuit at the typical corner |
-| `make test` | the controller testbench, the script tests, and `signoff run signoff/lowkeep.toml` whole, then prints `signoff/pending` |
+| `make` | builds the controller netlists and the canary core's GDS, then runs the whole circuit at the typical corner |
+| `make test` | the controller and host testbenches, the script tests, and `signoff run` on both configurations, whole, then prints `signoff/pending` |
+| `make layout` | draws build/gds/canary_bank.gds and build/gds/canary_sense.gds |
 | `make forcing` | regenerates the storage-node forcing networks of the hold-margin sweeps (committed, generated by `benches/forcing.py`) |
+| `make crossings` | the block benches at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 
-`.ci/run` installs what it uses, builds everything from source and runs `make test`. Tools needed: `signoff`,
-ngspice 45 with XSPICE and the Icarus d_cosim library, Icarus Verilog 13, Yosys, GNU make, Python 3 with numpy and
-pytest (Debian's python3-numpy and python3-pytest), and the sky130A PDK under `$PDK_ROOT`.
+`.ci/run` installs what it uses, builds everything from source and runs `make test`. Tools needed: `signoff` (with
+its Magic, netgen and KLayout checks), ngspice 45 with XSPICE, Icarus Verilog 13, Yosys, KLayout's Python module
+(`$PYTHON_EXE`), GNU make, Python 3 with numpy, pytest and matplotlib (Debian's python3-numpy, python3-pytest and
+python3-matplotlib), and the sky130A PDK under `$PDK_ROOT`.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, with lowkeep.spice as the analog top level |
+| layout/ | the klayout.db script that draws the canary core |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, the co-simulated retention host, and the measurement scripts they call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the controller and host testbenches, the script tests, cases and planted faults |
-| scripts/ | synthesis of the controller and its conversion to a SPICE netlist |
+| scripts/ | synthesis of the controller and its conversion to SPICE and XSPICE netlists |
 | doc/ | block reference pages, the design review and the notes on design failures |
