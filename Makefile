@@ -83,9 +83,10 @@ signoff: build
 	signoff run signoff/lowkeep.toml -j $(JOBS)
 
 # block benches at the crossings of the specification's ranges, outside CI, on three cores
+# (BENCHES="canary sense" runs only those)
 .PHONY: crossings
-crossings:
-	bash scripts/crossings.sh
+crossings: layout
+	bash scripts/crossings.sh $(BENCHES)
 
 test: build logic-test pytest signoff
 	@echo "Open items (signoff/pending):"
