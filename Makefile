@@ -2,6 +2,8 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 JOBS ?= $(shell nproc)
+# whole-circuit and startup runs hold 2 to 3 GB each, so six at once stay within 24 GB
+LOWKEEP_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 export TMPDIR := /tmp
@@ -80,7 +82,7 @@ retention: build
 
 signoff: build
 	signoff run signoff/canary_core.toml -j $(JOBS)
-	signoff run signoff/lowkeep.toml -j $(JOBS)
+	signoff run signoff/lowkeep.toml -j $(LOWKEEP_JOBS)
 
 # block benches at the crossings of the specification's ranges, outside CI, on three cores
 # (BENCHES="canary sense" runs only those)

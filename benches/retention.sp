@@ -228,15 +228,6 @@ let error_count = 1*(v(o_errors0)[last] gt supply/2) + 2*(v(o_errors1)[last] gt 
 + + 256*(v(o_errors8)[last] gt supply/2) + 512*(v(o_errors9)[last] gt supply/2)
 let settled = settled_count eq 2
 
-* errors of the checkerboard alone, counted before the inverse is entered
-meas tran t_second when v(o_ret)=0.9 rise=2
-let errors_checkerboard = 0
-let weight = 1
-foreach bit o_errors0 o_errors1 o_errors2 o_errors3 o_errors4 o_errors5 o_errors6 o_errors7 o_errors8 o_errors9
-  meas tran level find v($bit) at=$&t_second
-  let errors_checkerboard = errors_checkerboard + weight*(level gt supply/2)
-  let weight = 2*weight
-end
 
 * rail over the first hold, from one tick after READY
 meas tran t_ready when v(o_ready)=0.9 rise=1
@@ -266,6 +257,15 @@ echo "rail_error_mv = $&rail_error_mv"
 echo "end_s = $&end_s"
 if done
   echo "errors = $&error_count"
+* errors of the checkerboard alone, counted before the inverse is entered
+  meas tran t_second when v(o_ret)=0.9 rise=2
+  let errors_checkerboard = 0
+  let weight = 1
+  foreach bit o_errors0 o_errors1 o_errors2 o_errors3 o_errors4 o_errors5 o_errors6 o_errors7 o_errors8 o_errors9
+    meas tran level find v($bit) at=$&t_second
+    let errors_checkerboard = errors_checkerboard + weight*(level gt supply/2)
+    let weight = 2*weight
+  end
   echo "errors_checkerboard = $&errors_checkerboard"
 else
   echo "error: the host did not finish both retention periods"
