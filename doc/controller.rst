@@ -31,7 +31,8 @@ moves with temperature.
 While READY is high the latches are strobed every tick. A count above the reference steps CODE up by one and
 becomes the new reference. The third such step, or all eight canaries flipped, starts a new search with fresh
 canaries. When RET falls the header turns on and READY falls at once, without waiting for a tick, and ACTIVE rises
-when the synchroniser has seen RET low (two ticks). Reset (RST_N low) turns the header on and holds ACTIVE low.
+on the third rising CLK edge after RET falls, two to three ticks later.
+Reset (RST_N low) turns the header on and holds ACTIVE low.
 
 SUSPECT is set by a first count of five or more (in either mode) and by all eight canaries flipping while READY is
 high. It stays set until the next entry, so that the host can tell, after waking the array, that the buffer may

@@ -91,7 +91,7 @@ supply and temperature, because the DAC taps are ratiometric and the cells' DRV 
 
 While READY is high the latches are strobed every tick. A count above the reference steps CODE up by one, and the
 third such step, or all eight canaries flipped, starts a new search. A falling RET turns the header on at once and
-drops READY, and ACTIVE rises two ticks later.
+drops READY, and ACTIVE rises on the third rising CLK edge after RET falls, two to three ticks later.
 
 Programmed settings
 -------------------

@@ -92,7 +92,7 @@ module lowkeep_controller (
       reference  <= '0;
       steps      <= '0;
     end else if (!ret_sync[1] && phase != WAKE && phase != AWAKE) begin
-      // the header is already on, so the synchroniser's two ticks are the wake delay
+      // the header is already on; ACTIVE rises here, on the third rising CLK edge after RET falls
       phase   <= AWAKE;
       active  <= 1'b1;
       crst    <= 1'b0;

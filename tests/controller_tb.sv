@@ -108,9 +108,9 @@ module controller_tb;
     expect_true(!sleep, "header not on at once after RET fell");
     expect_true(!ready, "READY still high after RET fell");
     ticks(1);
-    expect_true(!active, "ACTIVE rose before two ticks");
+    expect_true(!active, "ACTIVE rose within one tick of RET falling");
     ticks(3);
-    expect_true(active, "ACTIVE not high two ticks after wake");
+    expect_true(active, "ACTIVE not high four ticks after RET fell");
   endtask
 
   task automatic hold_code(input int value, input int count, input string what);
